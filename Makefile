@@ -1,0 +1,108 @@
+# ever-hold -- SKY130 NCL threshold-gate standard cells.
+#
+#   make          build every cell: layout (.mag .gds), LEF, merged LEF and GDS
+#   make test     every check of every cell, the damage tests and bad-input
+#                 cases; ends with "N passed, N failed"
+#   make views    copy the regenerated LEF views over the committed ones
+#
+# One graph: each cell's file under cells/<cell>/<cell>.tcl is the single
+# source of its layout; everything else is derived under build/.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+STAGE      := tools/stage
+B          := build
+R          := $(B)/results
+LIB        := sky130_eh_sc_hd
+
+CELLS      := $(sort $(notdir $(wildcard cells/$(LIB)__*)))
+GENSRC     := tcl/cellspec.tcl tcl/floorplan.tcl tcl/gen.tcl
+CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
+
+.PHONY: all views test checks clean cases damage
+.DELETE_ON_ERROR:
+
+all: $(B)/$(LIB).lef $(B)/$(LIB).gds
+	@echo "built $(words $(CELLS)) cells: $(CELLS)"
+
+# ---- per cell --------------------------------------------------------------
+define CELL_RULES
+$(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(GENSRC)
+	@mkdir -p $(B)/$(1)
+	@$(STAGE) "layout $(1)" env EH_CELLFILE=cells/$(1)/$(1).tcl EH_OUTDIR=$(B)/$(1) \
+	    $(MAGIC) tcl/gen.tcl > $(B)/$(1)/gen.log 2>&1 || { grep -h ERROR $(B)/$(1)/gen.log; exit 1; }
+$(B)/$(1)/$(1).mag $(B)/$(1)/$(1).lef: $(B)/$(1)/$(1).gds ;
+
+$(B)/$(1)/$(1)_arr.gds: $(B)/$(1)/$(1).gds verify/array.tcl
+	@$(STAGE) "benches $(1)" env EH_TOP=$(1) EH_MAG=$(B)/$(1)/$(1).mag EH_OUTDIR=$(B)/$(1) \
+	    $(MAGIC) verify/array.tcl > $(B)/$(1)/array.log 2>&1
+$(B)/$(1)/$(1)_taps.gds: $(B)/$(1)/$(1)_arr.gds ;
+
+$(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
+	@$(STAGE) "extract-lvs $(1)" env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=lvs \
+	    $(MAGIC) verify/extract.tcl > $(B)/$(1)/extract_lvs.log 2>&1
+	@test -s $$@
+$(B)/$(1)/$(1).c.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
+	@$(STAGE) "extract-c $(1)" env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=c \
+	    $(MAGIC) verify/extract.tcl > $(B)/$(1)/extract_c.log 2>&1
+	@test -s $$@
+
+$(R)/$(1).drc-magic.res: $(B)/$(1)/$(1)_arr.gds verify/drc_magic.tcl verify/check.tcl
+	@$(STAGE) "drc-magic $(1)" tclsh verify/check.tcl drc-magic $$@ cell=$(1) dir=$(B)/$(1) > $(B)/$(1)/drc_magic.log
+$(R)/$(1).drc-klayout.res: $(B)/$(1)/$(1)_arr.gds verify/check.tcl
+	@$(STAGE) "drc-klayout $(1)" tclsh verify/check.tcl drc-klayout $$@ cell=$(1) dir=$(B)/$(1) > $(B)/$(1)/drc_klayout.log
+$(R)/$(1).lvs.res: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl verify/check.tcl
+	@$(STAGE) "lvs $(1)" tclsh verify/check.tcl lvs $$@ cell=$(1) layout=$(B)/$(1)/$(1).lvs.spice \
+	    cdl=cells/$(1)/$(1).cdl dir=$(B)/$(1) > $(B)/$(1)/lvs.log
+$(R)/$(1).rowinv.res: $(B)/$(1)/$(1).gds verify/rowinv.py
+	@$(STAGE) "rowinv $(1)" tclsh verify/check.tcl rowinv $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds \
+	    lef=$(B)/$(1)/$(1).lef > $(B)/$(1)/rowinv.log
+$(R)/$(1).kitxor.res: $(B)/$(1)/$(1).gds verify/kitxor.py
+	@$(STAGE) "kitxor $(1)" tclsh verify/check.tcl kitxor $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds > $(B)/$(1)/kitxor.log
+$(R)/$(1).func-%.res: $(B)/$(1)/$(1).c.spice char/bench.tcl tcl/ncl.tcl verify/check.tcl
+	@$(STAGE) "func-$$* $(1)" tclsh verify/check.tcl func $$@ cell=$(1) corner=$$* \
+	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).c.spice dir=$(B)/$(1) > $(B)/$(1)/func_$$*.log
+$(R)/$(1).lef-same.res: $(B)/$(1)/$(1).lef cells/$(1)/$(1).lef verify/check.tcl
+	@tclsh verify/check.tcl same $$@ committed=cells/$(1)/$(1).lef built=$(B)/$(1)/$(1).lef > /dev/null
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+# ---- library views ---------------------------------------------------------
+$(B)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) tcl/merge_lef.tcl
+	@$(STAGE) "merge LEF" tclsh tcl/merge_lef.tcl $@ $(filter %.lef,$^)
+$(B)/$(LIB).gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) verify/merge_gds.py
+	@$(STAGE) "merge GDS" python3 verify/merge_gds.py $@ $(filter %.gds,$^)
+$(R)/lib-lef-same.res: $(B)/$(LIB).lef lib/$(LIB).lef
+	@tclsh verify/check.tcl same $@ committed=lib/$(LIB).lef built=$(B)/$(LIB).lef > /dev/null
+
+views: $(B)/$(LIB).lef
+	@mkdir -p lib
+	@for c in $(CELLS); do cp $(B)/$$c/$$c.lef cells/$$c/$$c.lef; done
+	@cp $(B)/$(LIB).lef lib/$(LIB).lef
+	@echo "views updated: cells/*/*.lef lib/$(LIB).lef"
+
+# ---- tests -----------------------------------------------------------------
+CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
+CASES     := $(sort $(basename $(notdir $(wildcard tests/cases/*.case))))
+CASERES   := $(foreach k,$(CASES),$(R)/case.$(k).res)
+DAMAGES   := $(sort $(basename $(notdir $(wildcard tests/damage/*.sh))))
+DAMAGERES := $(foreach k,$(DAMAGES),$(R)/damage.$(k).res)
+
+$(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*.tcl)
+	@$(STAGE) "case $*" tests/case.sh $* $@ > /dev/null
+$(R)/damage.%.res: tests/damage/%.sh tests/damage.sh all
+	@$(STAGE) "damage $*" tests/damage.sh $* $@ > $(B)/damage_$*.log 2>&1
+
+checks: $(CELLRES) $(R)/lib-lef-same.res $(CASERES) $(DAMAGERES)
+
+NPROC     := $(shell nproc)
+test:
+	@rm -rf $(R)
+	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
+	 tclsh tests/summary.tcl $(R) $(CELLRES) $(R)/lib-lef-same.res $(CASERES) $(DAMAGERES)
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,146 @@
+# check.tcl -- run one check and write its verdict.
+#
+#   tclsh verify/check.tcl CHECK RESFILE key=value ...
+#
+# Every check takes explicit files (so damage tests can hand it a damaged
+# copy), prints what it measured, and writes RESFILE with one line
+#   PASS|FAIL <check> <subject> <detail>
+# It exits 0 once the verdict is written (tests/summary.tcl tallies them).
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root tcl cellspec.tcl]
+source [file join $root char bench.tcl]
+
+set PDK $env(PDK_ROOT)/sky130A
+set MAGICRC $PDK/libs.tech/magic/sky130A.magicrc
+
+proc magic {script args} {
+    # args: env pairs for the script
+    global MAGICRC
+    foreach {k v} $args {set ::env($k) $v}
+    set rc [catch {exec magic -dnull -noconsole -rcfile $MAGICRC $script 2>@1} out]
+    foreach {k v} $args {unset ::env($k)}
+    return $out
+}
+
+proc verdict {resfile ok check subject detail} {
+    set word [expr {$ok ? "PASS" : "FAIL"}]
+    set line "$word $check $subject $detail"
+    file mkdir [file dirname $resfile]
+    set fh [open $resfile.tmp w]
+    puts $fh $line
+    close $fh
+    file rename -force $resfile.tmp $resfile
+    puts $line
+    # the verdict file is the result; make goes on to the next check
+    exit 0
+}
+
+lassign $argv check resfile
+set opt [dict create]
+foreach a [lrange $argv 2 end] {
+    if {![regexp {^([a-z]+)=(.*)$} $a -> k v]} {error "bad argument '$a'"}
+    dict set opt $k $v
+}
+proc opt {k} {
+    global opt
+    if {![dict exists $opt $k]} {error "missing $k="}
+    return [dict get $opt $k]
+}
+
+switch $check {
+    drc-magic {
+        # full-style Magic DRC of the two benches (between taps, abutment array)
+        set top [opt cell]
+        set dir [opt dir]
+        set counts {}
+        set detail {}
+        foreach b {taps arr} {
+            set out [magic $here/drc_magic.tcl EH_MAG $dir/${top}_$b.mag EH_TOP ${top}_$b]
+            if {![regexp -line "^DRC ${top}_$b (\\d+)" $out -> n]} {
+                verdict $resfile 0 $check $top "magic did not report on ${top}_$b"
+            }
+            lappend counts $n
+            append detail "$b=$n "
+            if {$n} {puts [join [lrange [split $out \n] end-40 end] \n]}
+        }
+        verdict $resfile [expr {[lindex $counts 0] == 0 && [lindex $counts 1] == 0}] $check $top [string trim $detail]
+    }
+    drc-klayout {
+        # the kit's KLayout deck, feol+beol+offgrid, on the two benches
+        set top [opt cell]
+        # the deck resolves report paths against the layout's folder: give it absolute ones
+        set dir [file normalize [opt dir]]
+        set detail {}
+        set ok 1
+        foreach b {taps arr} {
+            set rep $dir/${top}_$b.lyrdb
+            file delete -force $rep
+            catch {exec klayout -b -r $PDK/libs.tech/klayout/drc/sky130A_mr.drc \
+                -rd input=$dir/${top}_$b.gds -rd top_cell=${top}_$b -rd report=$rep \
+                -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 > $dir/${top}_$b.kldrc.log 2>@1}
+            if {![file exists $rep]} {verdict $resfile 0 $check $top "no report for ${top}_$b"}
+            set out [exec python3 $here/lyrdb_count.py $rep]
+            regexp {KLDRC (\d+)} $out -> n
+            if {$n} {set ok 0; puts $out}
+            append detail "$b=$n "
+        }
+        verdict $resfile $ok $check $top [string trim $detail]
+    }
+    lvs {
+        # extracted layout against the hand-written CDL; netgen exits 0 on a
+        # mismatch, so the report decides: unique match and no property errors
+        set top [opt cell]
+        set lay [opt layout]
+        set cdl [opt cdl]
+        set dir [opt dir]
+        set rep $dir/$top.lvs.out
+        file delete -force $rep
+        catch {exec netgen -batch lvs "$lay $top" "$cdl $top" \
+                   $PDK/libs.tech/netgen/sky130A_setup.tcl $rep > $dir/$top.lvs.log 2>@1}
+        if {![file exists $rep]} {verdict $resfile 0 $check $top "netgen wrote no report"}
+        set fh [open $rep]; set text [read $fh]; close $fh
+        set match [regexp {Final result: Circuits match uniquely\.} $text]
+        set prop [regexp {Property errors were found} $text]
+        set ok [expr {$match && !$prop}]
+        if {!$ok} {puts [exec tail -40 $rep]}
+        verdict $resfile $ok $check $top [expr {$ok ? "match" : ($match ? "property errors" : "mismatch")}]
+    }
+    func {
+        # extracted (C) netlist walked through every subset, DATA/NULL/DATA,
+        # against the NCL model, at one corner
+        set top [opt cell]
+        set corner [opt corner]
+        set spec [cellspec::load [opt spec]]
+        set t [time {set r [bench::walkcheck $corner [list [list $top [file normalize [opt netlist]] $spec]] [opt dir]/func_$corner]}]
+        lassign [dict get $r $top] ok n fails
+        foreach f [lrange $fails 0 9] {puts "  $f"}
+        verdict $resfile $ok $check $top "$corner steps=$n fails=[llength $fails] [format %.1fs [expr {[lindex $t 0]/1e6}]]"
+    }
+    rowinv {
+        set top [opt cell]
+        set rc [catch {exec python3 $here/rowinv.py [opt gds] [opt lef] $top 2>@1} out]
+        puts $out
+        verdict $resfile [expr {$rc == 0}] $check $top [lindex [split [string trim $out] \n] end]
+    }
+    kitxor {
+        set top [opt cell]
+        set rc [catch {exec python3 $here/kitxor.py [opt gds] $top 2>@1} out]
+        puts $out
+        verdict $resfile [expr {$rc == 0}] $check $top [lindex [split [string trim $out] \n] end]
+    }
+    same {
+        # a committed view equals its regeneration byte for byte
+        set a [opt committed]
+        set b [opt built]
+        set ok [expr {[file exists $a] && [file exists $b]}]
+        if {$ok} {
+            set fa [open $a rb]; set fb [open $b rb]
+            set ok [expr {[read $fa] eq [read $fb]}]
+            close $fa; close $fb
+        }
+        verdict $resfile $ok $check [file tail $a] [expr {$ok ? "identical" : "differs from $b"}]
+    }
+    default {error "unknown check $check"}
+}
