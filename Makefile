@@ -24,6 +24,8 @@ CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
 
 .PHONY: all views test checks clean cases damage
 .DELETE_ON_ERROR:
+# a failed check keeps its verdict file
+.PRECIOUS: $(R)/%.res
 
 all: $(B)/$(LIB).lef $(B)/$(LIB).gds
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
@@ -32,39 +34,39 @@ all: $(B)/$(LIB).lef $(B)/$(LIB).gds
 define CELL_RULES
 $(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(GENSRC)
 	@mkdir -p $(B)/$(1)
-	@$(STAGE) "layout $(1)" env EH_CELLFILE=cells/$(1)/$(1).tcl EH_OUTDIR=$(B)/$(1) \
-	    $(MAGIC) tcl/gen.tcl > $(B)/$(1)/gen.log 2>&1 || { grep -h ERROR $(B)/$(1)/gen.log; exit 1; }
+	@$(STAGE) "layout $(1)" $(B)/$(1)/gen.log env EH_CELLFILE=cells/$(1)/$(1).tcl EH_OUTDIR=$(B)/$(1) \
+	    $(MAGIC) tcl/gen.tcl
 $(B)/$(1)/$(1).mag $(B)/$(1)/$(1).lef: $(B)/$(1)/$(1).gds ;
 
 $(B)/$(1)/$(1)_arr.gds: $(B)/$(1)/$(1).gds verify/array.tcl
-	@$(STAGE) "benches $(1)" env EH_TOP=$(1) EH_MAG=$(B)/$(1)/$(1).mag EH_OUTDIR=$(B)/$(1) \
-	    $(MAGIC) verify/array.tcl > $(B)/$(1)/array.log 2>&1
+	@$(STAGE) "benches $(1)" $(B)/$(1)/array.log env EH_TOP=$(1) EH_MAG=$(B)/$(1)/$(1).mag EH_OUTDIR=$(B)/$(1) \
+	    $(MAGIC) verify/array.tcl
 $(B)/$(1)/$(1)_taps.gds: $(B)/$(1)/$(1)_arr.gds ;
 
 $(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
-	@$(STAGE) "extract-lvs $(1)" env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=lvs \
-	    $(MAGIC) verify/extract.tcl > $(B)/$(1)/extract_lvs.log 2>&1
+	@$(STAGE) "extract-lvs $(1)" $(B)/$(1)/extract_lvs.log env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=lvs \
+	    $(MAGIC) verify/extract.tcl
 	@test -s $$@
 $(B)/$(1)/$(1).c.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
-	@$(STAGE) "extract-c $(1)" env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=c \
-	    $(MAGIC) verify/extract.tcl > $(B)/$(1)/extract_c.log 2>&1
+	@$(STAGE) "extract-c $(1)" $(B)/$(1)/extract_c.log env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=c \
+	    $(MAGIC) verify/extract.tcl
 	@test -s $$@
 
 $(R)/$(1).drc-magic.res: $(B)/$(1)/$(1)_arr.gds verify/drc_magic.tcl verify/check.tcl
-	@$(STAGE) "drc-magic $(1)" tclsh verify/check.tcl drc-magic $$@ cell=$(1) dir=$(B)/$(1) > $(B)/$(1)/drc_magic.log
+	@$(STAGE) "drc-magic $(1)" $(B)/$(1)/drc_magic.log tclsh verify/check.tcl drc-magic $$@ cell=$(1) dir=$(B)/$(1)
 $(R)/$(1).drc-klayout.res: $(B)/$(1)/$(1)_arr.gds verify/check.tcl
-	@$(STAGE) "drc-klayout $(1)" tclsh verify/check.tcl drc-klayout $$@ cell=$(1) dir=$(B)/$(1) > $(B)/$(1)/drc_klayout.log
+	@$(STAGE) "drc-klayout $(1)" $(B)/$(1)/drc_klayout.log tclsh verify/check.tcl drc-klayout $$@ cell=$(1) dir=$(B)/$(1)
 $(R)/$(1).lvs.res: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl verify/check.tcl
-	@$(STAGE) "lvs $(1)" tclsh verify/check.tcl lvs $$@ cell=$(1) layout=$(B)/$(1)/$(1).lvs.spice \
-	    cdl=cells/$(1)/$(1).cdl dir=$(B)/$(1) > $(B)/$(1)/lvs.log
+	@$(STAGE) "lvs $(1)" $(B)/$(1)/lvs.log tclsh verify/check.tcl lvs $$@ cell=$(1) layout=$(B)/$(1)/$(1).lvs.spice \
+	    cdl=cells/$(1)/$(1).cdl dir=$(B)/$(1)
 $(R)/$(1).rowinv.res: $(B)/$(1)/$(1).gds verify/rowinv.py
-	@$(STAGE) "rowinv $(1)" tclsh verify/check.tcl rowinv $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds \
-	    lef=$(B)/$(1)/$(1).lef > $(B)/$(1)/rowinv.log
+	@$(STAGE) "rowinv $(1)" $(B)/$(1)/rowinv.log tclsh verify/check.tcl rowinv $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds \
+	    lef=$(B)/$(1)/$(1).lef
 $(R)/$(1).kitxor.res: $(B)/$(1)/$(1).gds verify/kitxor.py
-	@$(STAGE) "kitxor $(1)" tclsh verify/check.tcl kitxor $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds > $(B)/$(1)/kitxor.log
+	@$(STAGE) "kitxor $(1)" $(B)/$(1)/kitxor.log tclsh verify/check.tcl kitxor $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds
 $(R)/$(1).func-%.res: $(B)/$(1)/$(1).c.spice char/bench.tcl tcl/ncl.tcl verify/check.tcl
-	@$(STAGE) "func-$$* $(1)" tclsh verify/check.tcl func $$@ cell=$(1) corner=$$* \
-	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).c.spice dir=$(B)/$(1) > $(B)/$(1)/func_$$*.log
+	@$(STAGE) "func-$$* $(1)" $(B)/$(1)/func_$$*.log tclsh verify/check.tcl func $$@ cell=$(1) corner=$$* \
+	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).c.spice dir=$(B)/$(1)
 $(R)/$(1).lef-same.res: $(B)/$(1)/$(1).lef cells/$(1)/$(1).lef verify/check.tcl
 	@tclsh verify/check.tcl same $$@ committed=cells/$(1)/$(1).lef built=$(B)/$(1)/$(1).lef > /dev/null
 endef
@@ -72,9 +74,9 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 # ---- library views ---------------------------------------------------------
 $(B)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) tcl/merge_lef.tcl
-	@$(STAGE) "merge LEF" tclsh tcl/merge_lef.tcl $@ $(filter %.lef,$^)
+	@$(STAGE) "merge LEF" $(B)/merge_lef.log tclsh tcl/merge_lef.tcl $@ $(filter %.lef,$^)
 $(B)/$(LIB).gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) verify/merge_gds.py
-	@$(STAGE) "merge GDS" python3 verify/merge_gds.py $@ $(filter %.gds,$^)
+	@$(STAGE) "merge GDS" $(B)/merge_gds.log python3 verify/merge_gds.py $@ $(filter %.gds,$^)
 $(R)/lib-lef-same.res: $(B)/$(LIB).lef lib/$(LIB).lef
 	@tclsh verify/check.tcl same $@ committed=lib/$(LIB).lef built=$(B)/$(LIB).lef > /dev/null
 
@@ -92,9 +94,9 @@ DAMAGES   := $(sort $(basename $(notdir $(wildcard tests/damage/*.sh))))
 DAMAGERES := $(foreach k,$(DAMAGES),$(R)/damage.$(k).res)
 
 $(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*.tcl)
-	@$(STAGE) "case $*" tests/case.sh $* $@ > /dev/null
+	@$(STAGE) "case $*" $(B)/case_$*.log tests/case.sh $* $@
 $(R)/damage.%.res: tests/damage/%.sh tests/damage.sh all
-	@$(STAGE) "damage $*" tests/damage.sh $* $@ > $(B)/damage_$*.log 2>&1
+	@$(STAGE) "damage $*" $(B)/damage_$*.log tests/damage.sh $* $@
 
 checks: $(CELLRES) $(R)/lib-lef-same.res $(CASERES) $(DAMAGERES)
 

@@ -5,7 +5,7 @@
 # Every check takes explicit files (so damage tests can hand it a damaged
 # copy), prints what it measured, and writes RESFILE with one line
 #   PASS|FAIL <check> <subject> <detail>
-# It exits 0 once the verdict is written (tests/summary.tcl tallies them).
+# It exits 1 on FAIL; tests/summary.tcl tallies the verdict files.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -33,8 +33,8 @@ proc verdict {resfile ok check subject detail} {
     close $fh
     file rename -force $resfile.tmp $resfile
     puts $line
-    # the verdict file is the result; make goes on to the next check
-    exit 0
+    # the verdict file stays (it is .PRECIOUS to make) and make -k goes on
+    exit [expr {$ok ? 0 : 1}]
 }
 
 lassign $argv check resfile
