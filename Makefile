@@ -27,7 +27,7 @@ CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
 # a failed check keeps its verdict file
 .PRECIOUS: $(R)/%.res
 
-all: $(B)/$(LIB).lef $(B)/$(LIB).gds
+all: $(B)/$(LIB).lef $(B)/$(LIB).gds $(B)/$(LIB).v
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
 
 # ---- per cell --------------------------------------------------------------
@@ -77,6 +77,22 @@ $(B)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) tcl/merge_lef.tcl
 	@$(STAGE) "merge LEF" $(B)/merge_lef.log tclsh tcl/merge_lef.tcl $@ $(filter %.lef,$^)
 $(B)/$(LIB).gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) verify/merge_gds.py
 	@$(STAGE) "merge GDS" $(B)/merge_gds.log python3 verify/merge_gds.py $@ $(filter %.gds,$^)
+$(B)/$(LIB).v: $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) tcl/verilog.tcl tcl/ncl.tcl tcl/cellspec.tcl
+	@$(STAGE) "Verilog models" $(B)/verilog.log tclsh tcl/verilog.tcl $@ $(filter cells/%,$^)
+$(R)/lib-v-same.res: $(B)/$(LIB).v lib/$(LIB).v
+	@tclsh verify/check.tcl same $@ committed=lib/$(LIB).v built=$(B)/$(LIB).v > /dev/null
+$(R)/vlint.res: $(B)/$(LIB).v verify/check.tcl
+	@$(STAGE) "Verilog iverilog+verilator" $(B)/vlint.log tclsh verify/check.tcl vlint $@ verilog=$< dir=$(B)
+
+# the proof: all gates in one ngspice session per corner, against the models
+PROOFIN := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl=$(B)/$(c)/$(c).c.spice)
+$(R)/proof-%.res: $(foreach c,$(CELLS),$(B)/$(c)/$(c).c.spice) $(B)/$(LIB).v char/proof.tcl char/bench.tcl
+	@$(STAGE) "proof $* ($(words $(CELLS)) gates, one session)" $(B)/proof_$*.log \
+	    tclsh char/proof.tcl $(B)/proof_$* $(B)/$(LIB).v $* $(PROOFIN)
+	@cp $(B)/proof_$*/proof-$*.res $@
+	@sed -n '/^gate /,$$p' $(B)/proof_$*.log
+	@grep -q ^PASS $@
+
 $(R)/lib-lef-same.res: $(B)/$(LIB).lef lib/$(LIB).lef
 	@tclsh verify/check.tcl same $@ committed=lib/$(LIB).lef built=$(B)/$(LIB).lef > /dev/null
 
@@ -84,7 +100,8 @@ views: $(B)/$(LIB).lef
 	@mkdir -p lib
 	@for c in $(CELLS); do cp $(B)/$$c/$$c.lef cells/$$c/$$c.lef; done
 	@cp $(B)/$(LIB).lef lib/$(LIB).lef
-	@echo "views updated: cells/*/*.lef lib/$(LIB).lef"
+	@$(MAKE) --no-print-directory $(B)/$(LIB).v && cp $(B)/$(LIB).v lib/$(LIB).v
+	@echo "views updated: cells/*/*.lef lib/$(LIB).lef lib/$(LIB).v"
 
 # ---- tests -----------------------------------------------------------------
 CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
@@ -98,13 +115,14 @@ $(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*
 $(R)/damage.%.res: tests/damage/%.sh tests/damage.sh all
 	@$(STAGE) "damage $*" $(B)/damage_$*.log tests/damage.sh $* $@
 
-checks: $(CELLRES) $(R)/lib-lef-same.res $(CASERES) $(DAMAGERES)
+LIBRES    := $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
+checks: $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
 
 NPROC     := $(shell nproc)
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
-	 tclsh tests/summary.tcl $(R) $(CELLRES) $(R)/lib-lef-same.res $(CASERES) $(DAMAGERES)
+	 tclsh tests/summary.tcl $(R) $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
 
 clean:
 	rm -rf $(B)

@@ -108,3 +108,24 @@ proc ncl::walk {spec} {
     }
     return $steps
 }
+
+# a gate has hysteresis unless its set function is the OR of its inputs
+proc ncl::hysteretic {spec} {
+    set ors [lsort [lmap p [ncl::inputs $spec] {list $p}]]
+    return [expr {[lsort [ncl::minterms $spec]] ne $ors}]
+}
+
+# one line: weights/threshold, the set function, the hold rule
+proc ncl::describe {spec} {
+    set f [dict get $spec function]
+    set sop [join [lmap t [ncl::minterms $spec] {join $t ""}] +]
+    if {[lindex $f 0] eq "threshold"} {
+        set head "weights [join [dict values [lindex $f 1]] { }], threshold [lindex $f 2]"
+    } else {
+        set head "set function given as sum of products"
+    }
+    if {[ncl::hysteretic $spec]} {
+        return "$head: Y rises when $sop, then holds 1 until every input is 0"
+    }
+    return "$head: Y = $sop (set equals hold: no state)"
+}

@@ -130,6 +130,29 @@ switch $check {
         puts $out
         verdict $resfile [expr {$rc == 0}] $check $top [lindex [split [string trim $out] \n] end]
     }
+    vlint {
+        # the library's Verilog models compile in iverilog and pass Verilator's
+        # -Wall lint, with and without power pins (DECLFILENAME is off: one
+        # file holds every model, as the merged kit files do)
+        set v [opt verilog]
+        set fh [open $v]; set text [read $fh]; close $fh
+        set mods [regexp -all -inline -line {^module (\S+)} $text]
+        set n 0
+        set errs {}
+        foreach d {{} {-DUSE_POWER_PINS}} {
+            if {[catch {exec iverilog -g2012 {*}$d -o [opt dir]/vlint.vvp $v 2>@1} e]} {lappend errs "iverilog $d: $e"}
+        }
+        foreach {- m} $mods {
+            foreach d {{} {+define+USE_POWER_PINS}} {
+                if {[catch {exec verilator --lint-only -Wall -Wno-DECLFILENAME {*}$d --top-module $m $v 2>@1} e]} {
+                    lappend errs "verilator $m $d: [lindex [split $e \n] 0]"
+                }
+            }
+            incr n
+        }
+        foreach e $errs {puts "  $e"}
+        verdict $resfile [expr {$n > 0 && [llength $errs] == 0}] $check [file tail $v] "$n models, [llength $errs] errors"
+    }
     same {
         # a committed view equals its regeneration byte for byte
         set a [opt committed]
