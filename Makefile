@@ -23,9 +23,6 @@ GENSRC     := tcl/cellspec.tcl tcl/floorplan.tcl tcl/gen.tcl
 CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
 
 .PHONY: all views test checks clean cases damage
-.DELETE_ON_ERROR:
-# a failed check keeps its verdict file
-.PRECIOUS: $(R)/%.res
 
 all: $(B)/$(LIB).lef $(B)/$(LIB).gds $(B)/$(LIB).v
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"

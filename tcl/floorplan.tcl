@@ -142,6 +142,13 @@ proc fp::plan {spec} {
                 } else {
                     set reachr [expr {$W - $x - 0.17}]
                 }
+                # an inner li1 link at the node beside the gate is in the way too
+                if {[dict exists $inner $k]} {
+                    set reachl [expr {min($reachl, [lindex $dcol $k] - 0.34)}]
+                }
+                if {[dict exists $inner [expr {$k+1}]]} {
+                    set reachr [expr {min($reachr, [lindex $dcol $k] - 0.34)}]
+                }
                 foreach t [list [expr {0.23 + $SITE * floor(($x - 0.23) / $SITE)}] \
                                 [expr {0.23 + $SITE * ceil(($x - 0.23) / $SITE)}]] {
                     set t [r5 $t]
@@ -160,22 +167,30 @@ proc fp::plan {spec} {
         set outs {}
         foreach side {l r} net [list $linkl $linkr] {
             if {$net eq ""} continue
+            # the outboard li1 bar may stand anywhere between 0.34 from the
+            # end gate and 0.17 from the cell edge: put it on a track
             if {$side eq "r"} {
-                set xo [r5 [expr {[lindex $gx end] + $LINKX}]]
                 set xn [r5 [expr {[lindex $gx end] + [lindex $dcol end]}]]
+                set xmin [r5 [expr {[lindex $gx end] + $LINKX}]]
+                set xmax [r5 [expr {$W - 0.17}]]
             } else {
-                set xo [r5 [expr {[lindex $gx 0] - $LINKX}]]
                 set xn [r5 [expr {[lindex $gx 0] - [lindex $dcol 0]}]]
+                set xmin 0.17
+                set xmax [r5 [expr {[lindex $gx 0] - $LINKX}]]
             }
-            set a [expr {min($xo, $xn) - 0.085}]
-            set b [expr {max($xo, $xn) + 0.085}]
             set found ""
             for {set i 0} {$i < 64} {incr i} {
-                set t [expr {0.23 + $SITE * $i}]
-                if {$t - 0.085 >= $a - 1e-9 && $t + 0.085 <= $b + 1e-9} {set found [r5 $t]; break}
+                set t [r5 [expr {0.23 + $SITE * $i}]]
+                if {$side eq "r" && $t >= $xn - 1e-9 && $t <= $xmax + 1e-9} {set found $t; break}
+                if {$side eq "l" && $t >= $xmin - 1e-9 && $t <= $xn + 1e-9} {set found $t}
             }
             if {$found eq "" && [dict exists $pins $net]} {set ok 0; break}
-            dict set outs $side [list $net $xo $xn $found]
+            if {$side eq "r"} {
+                set xo [expr {$found eq "" ? $xmin : max($xmin, $found)}]
+            } else {
+                set xo [expr {$found eq "" ? $xmax : min($xmax, $found)}]
+            }
+            dict set outs $side [list $net [r5 $xo] $xn $found]
         }
         if {!$ok} continue
         # node x
@@ -184,9 +199,20 @@ proc fp::plan {spec} {
         for {set k 0} {$k < $ncol} {incr k} {
             lappend nx [r5 [expr {[lindex $gx $k] + [lindex $dcol $k]}]]
         }
+        # an output on an inner link is the 0.17 li1 strip itself: its node
+        # must stand on a track
+        dict for {k net} $inner {
+            if {[dict exists $pins $net] && [dict get $pins $net] eq "output"} {
+                set x [lindex $nx $k]
+                set t [expr {0.23 + $SITE * round(($x - 0.23) / $SITE)}]
+                if {abs($t - $x) > 1e-6} {set ok 0}
+            }
+        }
+        if {!$ok} continue
+        set innerout [lmap {k net} $inner {set net}]
         dict for {p dir} $pins {
-            if {$dir eq "output" && ($linkl ne $p && $linkr ne $p)} {
-                cellspec::failat $spec rown "cell $name: output $p must be on a link (an end node joined n to p)"
+            if {$dir eq "output" && ($linkl ne $p && $linkr ne $p && $p ni $innerout)} {
+                cellspec::failat $spec rown "cell $name: output $p must be on a link (n and p nodes joined in li1)"
             }
         }
         return [dict create name $name W [fmt $W] gx $gx nx $nx dcol $dcol \
@@ -207,7 +233,14 @@ proc fp::termx {plan term} {
     if {$k >= [llength [dict get $plan nx]]} {error "cell [dict get $plan name]: no node $k"}
     set last [expr {[llength [dict get $plan nx]] - 1}]
     foreach {side v} [dict get $plan links] {
-        if {($side eq "l" && $k == 0) || ($side eq "r" && $k == $last)} {return [lindex $v 1]}
+        if {($side eq "l" && $k == 0) || ($side eq "r" && $k == $last)} {
+            # on the link, as far out as its bar but an mcon landing 0.14
+            # from the cell edge (met1 of a neighbour may come to its edge)
+            lassign $v net xo xn
+            set W [dict get $plan W]
+            set x [expr {max(0.285, min($W - 0.285, $xo))}]
+            return [r5 [expr {max(min($xo, $xn), min(max($xo, $xn), $x))}]]
+        }
     }
     return [lindex [dict get $plan nx] $k]
 }

@@ -151,7 +151,11 @@ proc gen::build {cellfile outdir} {
     dict for {k net} [dict get $plan inner] {
         set x [lindex $nodes $k]
         set wn [dict get $spec devices [lindex [dict get $plan ndevs] $k] w]
-        gen::rect li [expr {$x - 0.085}] [expr {$fp::NTOP - 0.1}] [expr {$x + 0.085}] [expr {$fp::PBOT + 0.1}]
+        if {[dict exists $spec pins $net]} {
+            gen::pinrect $net li [expr {$x - 0.085}] [expr {$fp::NTOP - 0.1}] [expr {$x + 0.085}] [expr {$fp::PBOT + 0.1}]
+        } else {
+            gen::rect li [expr {$x - 0.085}] [expr {$fp::NTOP - 0.1}] [expr {$x + 0.085}] [expr {$fp::PBOT + 0.1}]
+        }
     }
 
     # --- met1 routes ---------------------------------------------------
