@@ -15,17 +15,12 @@
 #                                      end gate at node 0 or the last node, at
 #                                      the node itself inside the row (both
 #                                      neighbouring columns widened to 0.34)
-#   route   met1 NET {PT PT ...}       a Manhattan met1 path; PT is TERM@LANE,
-#                                      TERM = nK | pK (diffusion node K of the
-#                                      row) | gK (poly pad of gate column K),
-#                                      LANE = n | b | p | q (met1 lanes, see
-#                                      gen.tcl); an mcon is dropped on a TERM
-#                                      point when the lane is the term's own.
 #   widen   K D                        gate column K keeps its contacts D um
 #                                      from its centre (default L/2 + 0.165):
 #                                      room for met1 beside a vertical wire
 #   function KIND ARGS                 behaviour for the checks (see below)
 #
+# met1 wiring is not declared: tcl/route.tcl derives it from the nets.
 # The loader returns a dict; every error names the cell file and line.
 
 namespace eval cellspec {
@@ -35,7 +30,6 @@ namespace eval cellspec {
         sky130_fd_pr__pfet_01v8_hvt p
         sky130_fd_pr__pfet_01v8     p
     }
-    variable lanes {n b p q}
     variable rails {VPWR VGND VPB VNB}
 }
 
@@ -66,9 +60,9 @@ proc cellspec::load {file} {
     set text [read $fh]
     close $fh
     set spec [dict create name "" sites 0 pins {} devices {} order {} rows {} \
-                  links {} routes {} widen {} function {} file $file lines {}]
+                  links {} widen {} function {} file $file lines {}]
     set in [interp create -safe]
-    foreach c {cell sites pin device row link route widen function} {
+    foreach c {cell sites pin device row link widen function} {
         $in alias $c cellspec::cmd_$c
     }
     # Evaluate command by command so errors carry a line number.
@@ -161,19 +155,6 @@ proc cellspec::cmd_link {net k} {
     if {![string is integer -strict $k]} {fail "link $net: node index '$k'"}
     dict lappend spec links [list $net $k]
     cellspec::mark link$k
-}
-proc cellspec::cmd_route {layer net pts} {
-    variable spec
-    variable lanes
-    if {$layer ne "met1"} {fail "route on '$layer': only met1 routes are declared (li1 comes from link and pads)"}
-    if {[llength $pts] < 2} {fail "route $net: a path needs two points"}
-    foreach p $pts {
-        if {![regexp {^([npg])([0-9]+)@([a-z])$} $p -> kind idx lane] || $lane ni $lanes} {
-            fail "route $net: bad point '$p' (want nK|pK|gK @ n|b|p|q)"
-        }
-    }
-    variable cur
-    dict lappend spec routes [list $net $pts $cur(line)]
 }
 proc cellspec::cmd_widen {k d} {
     variable spec

@@ -11,6 +11,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/cellspec.tcl
 source $here/floorplan.tcl
+source $here/route.tcl
 
 namespace eval gen {}
 
@@ -158,36 +159,17 @@ proc gen::build {cellfile outdir} {
         }
     }
 
-    # --- met1 routes ---------------------------------------------------
-    foreach rt [dict get $spec routes] {
-        lassign $rt net pts line
-        set where "[dict get $spec file]:$line: cell $name"
-        set prev ""
-        foreach pt $pts {
-            regexp {^([npg][0-9]+)@([a-z])$} $pt -> term lane
-            set tn [fp::termnet $plan $term]
-            if {$tn ne $net} {error "$where: route $net point $pt lands on net '$tn'"}
-            if {[catch {fp::termx $plan $term} x]} {error "$where: route $net: $x"}
-            set y [dict get $fp::lanes $lane]
-            if {$lane in [fp::ownlanes $term]} {
-                # mcon with its met1 landing, li1 stretched to it if needed
-                gen::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-                gen::rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-                if {[string index $term 0] eq "p"} {
-                    gen::rect li [expr {$x - 0.085}] 1.55 [expr {$x + 0.085}] [expr {$y + 0.085}]
-                }
+    # --- met1 wiring, derived from the nets (route.tcl) -----------------
+    dict for {net r} [route::route $spec $plan] {
+        lassign $r lane rects mcons
+        foreach rc $rects {gen::rect m1 {*}$rc}
+        foreach m $mcons {
+            lassign $m x y term
+            gen::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            if {[string index $term 0] eq "p"} {
+                # the p strip stretched to an mcon on lane q
+                gen::rect li [expr {$x - 0.085}] 1.55 [expr {$x + 0.085}] [expr {$y + 0.085}]
             }
-            if {$prev ne ""} {
-                lassign $prev px py
-                if {abs($px - $x) > 1e-6 && abs($py - $y) > 1e-6} {
-                    error "$where: route $net: $pt is not in line with the point before it"
-                }
-                # wires at the 0.14 um minimum: a vertical passes 0.145 from
-                # an mcon landing 0.36 um away
-                gen::rect m1 [expr {min($px, $x) - 0.07}] [expr {min($py, $y) - 0.07}] \
-                             [expr {max($px, $x) + 0.07}] [expr {max($py, $y) + 0.07}]
-            }
-            set prev [list $x $y]
         }
     }
 

@@ -19,5 +19,3 @@ device  MPY    sky130_fd_pr__pfet_01v8_hvt {Y   yb VPWR VPB}  0.94
 row n {MNB MNA MNY}
 row p {MPB MPA MPY}
 link  Y 3
-route met1 yb {p0@p p0@b g2@b}
-route met1 yb {n1@n n1@b}

@@ -24,5 +24,3 @@ row p {MPB MPA MPY1 MPY2}
 widen 2 0.34
 widen 3 0.34
 link  Y 3
-route met1 yb {p0@p p0@b g2@b g3@b}
-route met1 yb {n1@n n1@b}

@@ -23,4 +23,3 @@ row n {MNC MNB MNA MNY}
 row p {MPC MPB MPA MPY}
 link  yb 0
 link  Y  4
-route met1 yb {n0@n n2@n g3@n g3@b}

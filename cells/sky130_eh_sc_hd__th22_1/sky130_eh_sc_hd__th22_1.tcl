@@ -32,9 +32,3 @@ widen 2 0.34
 widen 3 0.34
 link  yb 3
 link  Y  6
-route met1 m   {n0@n n2@n}
-route met1 mp  {p0@q p2@q}
-route met1 yb  {n3@n g5@n g5@b}
-route met1 B   {g1@b g3@b}
-route met1 Y   {p6@p g0@p g0@b}
-route met1 Y   {g4@p g4@b}
