@@ -188,17 +188,17 @@ proc cellspec::check {} {
     set placed {}
     dict for {r devs} [dict get $spec rows] {
         foreach d $devs {
-            if {![dict exists $spec devices $d]} {fail "cell $name: row $r places unknown device $d"}
-            if {[dict get $spec devices $d type] ne $r} {fail "cell $name: device $d placed in row $r"}
-            if {$d in $placed} {fail "cell $name: device $d placed twice"}
+            if {![dict exists $spec devices $d]} {failat $spec row$r "cell $name: row $r places unknown device $d"}
+            if {[dict get $spec devices $d type] ne $r} {failat $spec row$r "cell $name: device $d placed in row $r"}
+            if {$d in $placed} {failat $spec row$r "cell $name: device $d placed twice"}
             lappend placed $d
         }
     }
     foreach d [dict get $spec order] {
-        if {$d ni $placed} {fail "cell $name: device $d is never placed in a row"}
+        if {$d ni $placed} {failat $spec $d "cell $name: device $d is never placed in a row"}
     }
     if {[llength [dict get $spec rows n]] != [llength [dict get $spec rows p]]} {
-        fail "cell $name: rows n and p must have the same number of gate columns"
+        failat $spec rowp "cell $name: rows n and p must have the same number of gate columns"
     }
     # Count terminals per net; a net on one terminal only is a dangling net.
     set count [dict create]

@@ -215,7 +215,12 @@ proc fp::plan {spec} {
                 cellspec::failat $spec rown "cell $name: output $p must be on a link (n and p nodes joined in li1)"
             }
         }
-        return [dict create name $name W [fmt $W] gx $gx nx $nx dcol $dcol \
+        # neighbouring columns on one net share their poly in the band
+        set bridges {}
+        for {set k 0} {$k < $ncol - 1} {incr k} {
+            if {[lindex $ng $k] eq [lindex $ng [expr {$k+1}]]} {lappend bridges $k}
+        }
+        return [dict create name $name W [fmt $W] bridges $bridges gx $gx nx $nx dcol $dcol \
                     nnodes $nn pnodes $pn gates $ng ndevs $ndevs pdevs $pdevs \
                     nflip $nflip pflip $pflip pinpads $pinpads links $outs \
                     inner $inner lanes $lanes]

@@ -111,6 +111,10 @@ proc gen::build {cellfile outdir} {
         gen::rect li   [expr {$x - 0.085}] [expr {$fp::PADY - 0.165}] [expr {$x + 0.085}] [expr {$fp::PADY + 0.165}]
         gen::rect pc   [expr {$x - 0.085}] [expr {$fp::PADY - 0.085}] [expr {$x + 0.085}] [expr {$fp::PADY + 0.085}]
     }
+    # a bridge: two neighbouring columns of one net joined in poly
+    foreach k [dict get $plan bridges] {
+        gen::rect poly [lindex $gx $k] [expr {$fp::PADY - 0.165}] [lindex $gx [expr {$k+1}]] [expr {$fp::PADY + 0.165}]
+    }
     # input pins reach sideways to their track on a strip as tall as an mcon
     dict for {p v} [dict get $plan pinpads] {
         lassign $v k t

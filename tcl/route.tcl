@@ -39,6 +39,8 @@ proc route::terminals {spec plan} {
     set gx [dict get $plan gx]
     set gates [dict get $plan gates]
     for {set k 0} {$k < [llength $gx]} {incr k} {
+        # the right column of a poly bridge is already joined to the left one
+        if {[expr {$k-1}] in [dict get $plan bridges]} continue
         dict lappend nets [lindex $gates $k] [list [lindex $gx $k] {b} g$k]
     }
     # a net on one terminal needs no wire
@@ -49,12 +51,13 @@ proc route::terminals {spec plan} {
     return $out
 }
 
-# shapes of one net routed on trunk lane L: list of {x1 y1 x2 y2}, and mcons
-proc route::shapes {plan ts L} {
+# shapes of one net routed on trunk lane L: list of {x1 y1 x2 y2}, and mcons;
+# xtra: more x the trunk must reach (where a dogleg leaves it)
+proc route::shapes {plan ts L {xtra {}}} {
     variable HW; variable PADX; variable PADY
     set lanes [dict get $plan lanes]
     set yL [dict get $lanes $L]
-    set xs [lmap t $ts {lindex $t 0}]
+    set xs [concat [lmap t $ts {lindex $t 0}] $xtra]
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     set rects {}
@@ -119,12 +122,37 @@ proc route::route {spec plan} {
     # hardest first: most terminals, then widest span, then name
     set order [lsort -command [list route::harder $nets] [dict keys $nets]]
     set W [dict get $plan W]
+    variable HW
+    # x where a dogleg may change lanes: the columns and nodes of the row
+    set grid [lsort -real -unique [concat [dict get $plan gx] [dict get $plan nx]]]
     set options [dict create]
     foreach net $order {
+        set ts [dict get $nets $net]
         set opts {}
         foreach L {n b p q} {
-            lassign [route::shapes $plan [dict get $nets $net] $L] rects mcons
+            lassign [route::shapes $plan $ts $L] rects mcons
             lappend opts [list [route::cost $rects] $L $rects $mcons]
+        }
+        # a dogleg: terminals left of xs on one lane, the rest on another,
+        # a vertical at xs between them
+        set xs_all [lmap t $ts {lindex $t 0}]
+        set lo [tcl::mathfunc::min {*}$xs_all]
+        set hi [tcl::mathfunc::max {*}$xs_all]
+        foreach xs $grid {
+            if {$xs <= $lo + 1e-9 || $xs >= $hi - 1e-9} continue
+            set left {}; set right {}
+            foreach t $ts {if {[lindex $t 0] < $xs} {lappend left $t} else {lappend right $t}}
+            foreach L1 {n b p q} {
+                foreach L2 {n b p q} {
+                    if {$L1 eq $L2} continue
+                    lassign [route::shapes $plan $left $L1 [list $xs]] r1 m1
+                    lassign [route::shapes $plan $right $L2 [list $xs]] r2 m2
+                    set y1 [dict get $plan lanes $L1]; set y2 [dict get $plan lanes $L2]
+                    set v [list [expr {$xs - $HW}] [expr {min($y1, $y2) - $HW}] [expr {$xs + $HW}] [expr {max($y1, $y2) + $HW}]]
+                    set rects [concat $r1 $r2 [list $v]]
+                    lappend opts [list [expr {[route::cost $rects] + 1.0}] "$L1/$L2@$xs" $rects [concat $m1 $m2]]
+                }
+            }
         }
         dict set options $net [lsort -real -index 0 $opts]
     }
