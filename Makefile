@@ -112,7 +112,10 @@ $(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*
 $(R)/damage.%.res: tests/damage/%.sh tests/damage.sh all
 	@$(STAGE) "damage $*" $(B)/damage_$*.log tests/damage.sh $* $@
 
-LIBRES    := $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
+$(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+	@$(STAGE) "functions vs the gate table" $(B)/functions.log tclsh tests/functions.tcl $@ tests/cases/ncl_gates.txt $(filter cells/%,$^)
+
+LIBRES    := $(R)/functions.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
 checks: $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
 
 NPROC     := $(shell nproc)
