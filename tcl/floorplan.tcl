@@ -4,7 +4,9 @@
 #   n row   diffusion tops aligned at NTOP, p row bottoms at PBOT;
 #   pad band one poly-contact row at y = PADY, inside the kit's npc band
 #           (0.975..1.345); each gate column has one pad there;
-#   met1    lanes n b p q for internal wires between the rails;
+#   met1    five lanes between the rails: mcons land on n (n strips),
+#           b (pads), p and q (p strips); w carries wires only. Pitches keep
+#           a 0.23 mcon landing 0.14 from a wire or landing of the next lane;
 #   li1     rails like the kit's, pins on li1 covering track crossings
 #           (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j).
 # Device columns: a node (shared diffusion contact) between two gates sits
@@ -20,7 +22,7 @@ namespace eval fp {
     variable GC    0.165    ;# gate edge to diffusion-contact centre
     variable DMARG 0.135    ;# diffusion to cell edge: half the 0.27 diff space
     variable LINKX 0.34     ;# outboard li1 link: gate centre to link centre
-    variable lanes {n 0.67 b 1.19 p 1.60 q 1.97}
+    variable lanes {n 0.59 w 0.915 b 1.24 p 1.61 q 1.98}
     # li1 tabs of the generated contacts end 0.14 past the diffusion; they
     # must stay 0.17 from the li1 rails: this caps W in each row.
     variable NWMAX 0.545
@@ -260,11 +262,3 @@ proc fp::termnet {plan term} {
     }
 }
 
-# the lanes a terminal can take an mcon on
-proc fp::ownlanes {term} {
-    switch [string index $term 0] {
-        n {return {n}}
-        p {return {p q}}
-        g {return {b}}
-    }
-}

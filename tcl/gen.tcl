@@ -171,7 +171,7 @@ proc gen::build {cellfile outdir} {
             lassign $m x y term
             gen::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
             if {[string index $term 0] eq "p"} {
-                # the p strip stretched to an mcon on lane q
+                # the p strip stretched to its mcon where the strip is short
                 gen::rect li [expr {$x - 0.085}] 1.55 [expr {$x + 0.085}] [expr {$y + 0.085}]
             }
         }

@@ -2,7 +2,7 @@
 #
 # Terminals of a net: n-row nodes (li1 strip, reached on lane n), p-row nodes
 # (lanes p and q), gate pads (lane b), and li1 links (n and p node joined:
-# every lane). A net that touches more than one terminal gets one trunk on a
+# every lane). Lane w carries wires only. A net that touches more than one terminal gets one trunk on a
 # lane, an mcon wherever a terminal meets the trunk on its own lane, and a
 # vertical met1 (with an mcon on the terminal's own lane) where it does not.
 # The search tries trunk lanes net by net and keeps the first assignment in
@@ -30,7 +30,7 @@ proc route::terminals {spec plan} {
     for {set k 0} {$k <= $last} {incr k} {
         set x [lindex [dict get $plan nx] $k]
         if {$k in $linked} {
-            dict lappend nets [lindex $nn $k] [list [fp::termx $plan n$k] {n b p q} n$k]
+            dict lappend nets [lindex $nn $k] [list [fp::termx $plan n$k] {n w b p q} n$k]
             continue
         }
         if {[lindex $nn $k] ni $rails} {dict lappend nets [lindex $nn $k] [list $x {n} n$k]}
@@ -129,7 +129,8 @@ proc route::route {spec plan} {
     foreach net $order {
         set ts [dict get $nets $net]
         set opts {}
-        foreach L {n b p q} {
+        set LANES [dict keys [dict get $plan lanes]]
+        foreach L $LANES {
             lassign [route::shapes $plan $ts $L] rects mcons
             lappend opts [list [route::cost $rects] $L $rects $mcons]
         }
@@ -142,8 +143,8 @@ proc route::route {spec plan} {
             if {$xs <= $lo + 1e-9 || $xs >= $hi - 1e-9} continue
             set left {}; set right {}
             foreach t $ts {if {[lindex $t 0] < $xs} {lappend left $t} else {lappend right $t}}
-            foreach L1 {n b p q} {
-                foreach L2 {n b p q} {
+            foreach L1 $LANES {
+                foreach L2 $LANES {
                     if {$L1 eq $L2} continue
                     lassign [route::shapes $plan $left $L1 [list $xs]] r1 m1
                     lassign [route::shapes $plan $right $L2 [list $xs]] r2 m2
@@ -157,9 +158,12 @@ proc route::route {spec plan} {
         dict set options $net [lsort -real -index 0 $opts]
     }
     variable tries 0
+    dict for {net opts} $options {
+        dict set options $net [lmap o $opts {expr {[route::fits [lindex $o 2] {} $W] ? $o : [continue]}}]
+    }
     set res [route::search $order $options {} {} $W]
     if {$res eq ""} {
-        cellspec::failat $spec rown "cell [dict get $spec name]: no met1 wiring found for nets [join $order {, }] on lanes n b p q (reorder the rows, widen a column or link a node)"
+        cellspec::failat $spec rown "cell [dict get $spec name]: no met1 wiring found for nets [join $order {, }] on lanes [join [dict keys [dict get $plan lanes]] { }] (reorder the rows, widen a column or link a node)"
     }
     return $res
 }
@@ -177,15 +181,33 @@ proc route::span {ts} {
     return [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
 }
 
+# Depth-first search with forward checking: after each choice, every net
+# still to route keeps only the options that fit; a net left with none ends
+# the branch, and the net with the fewest options goes next.
 proc route::search {order options placed chosen W} {
     variable tries
     if {[llength $order] == 0} {return $chosen}
-    if {[incr tries] > 200000} {return ""}
-    set net [lindex $order 0]
+    if {[incr tries] > 20000} {return ""}
+    # fewest options first (ties: the order given)
+    set net ""
+    foreach n $order {
+        if {$net eq "" || [llength [dict get $options $n]] < [llength [dict get $options $net]]} {set net $n}
+    }
+    set rest [lsearch -all -inline -not -exact $order $net]
     foreach opt [dict get $options $net] {
         lassign $opt cost L rects mcons
-        if {![route::fits $rects $placed $W]} continue
-        set r [route::search [lrange $order 1 end] $options [concat $placed $rects] \
+        set ok 1
+        set next [dict create]
+        foreach n $rest {
+            set keep {}
+            foreach o [dict get $options $n] {
+                if {[route::fits [lindex $o 2] $rects $W]} {lappend keep $o}
+            }
+            if {[llength $keep] == 0} {set ok 0; break}
+            dict set next $n $keep
+        }
+        if {!$ok} continue
+        set r [route::search $rest $next [concat $placed $rects] \
                    [dict merge $chosen [dict create $net [list $L $rects $mcons]]] $W]
         if {$r ne ""} {return $r}
     }
