@@ -22,7 +22,7 @@ CELLS      := $(sort $(notdir $(wildcard cells/$(LIB)__*)))
 GENSRC     := tcl/cellspec.tcl tcl/floorplan.tcl tcl/gen.tcl
 CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
 
-.PHONY: all views test checks clean cases damage
+.PHONY: all views test checks clean cases damage report
 
 all: $(B)/$(LIB).lef $(B)/$(LIB).gds $(B)/$(LIB).v
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
@@ -123,6 +123,10 @@ test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
 	 tclsh tests/summary.tcl $(R) $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
+
+report: 
+	@tclsh tools/report.tcl reports/cells.md $(R) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) > /dev/null
+	@echo "reports/cells.md written from the verdicts in $(R)"
 
 clean:
 	rm -rf $(B)

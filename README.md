@@ -43,7 +43,7 @@ regenerated LEF over the committed `cells/*/*.lef` and `lib/sky130_eh_sc_hd.lef`
 - `drc-magic`, `drc-klayout`: Magic `drc(full)` and the kit deck `sky130A_mr.drc`
   (feol, beol, offgrid) on two benches: the cell between two
   `sky130_fd_sc_hd__tapvpwrvgnd_1`, and three rows (N, FS, N) where the cell
-  abuts 24 kit cells on both sides, plain and mirrored, and itself.
+  abuts 44 kit cells on both sides, plain and mirrored, and itself.
 - `lvs`: netgen with the kit setup, extracted layout vs the hand-written CDL;
   "Circuits match uniquely" and no property errors.
 - `rowinv`: row invariants from the GDS and the LEF.
