@@ -14,8 +14,8 @@ mid-rail at sf (yb 0.36 V at L 0.8, 1.24 V at L 2.0; at L 2.0 tt 1.41 V,
 ss 1.34 V, fs 1.50 V), which makes the cell 10 sites; its extracted layout
 with L 0.8 held Y = 1 with A = B = 0 in the walk. The static form has no fight.
 
-**Placement.** Gate columns Y B A B Y yb (`tools/explore.tcl` finds this and
-its mirror as the only routable orders); yb crosses the pad band in li1
+**Placement.** Gate columns Y B A B Y yb (`tools/explore.tcl`: 12 n-row chains,
+6 routable placements, none narrower than 9 sites); yb crosses the pad band in li1
 between the widened A and B columns; met1 derived by `tcl/route.tcl`.
 
 | | value |
