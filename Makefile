@@ -44,8 +44,8 @@ $(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
 	@$(STAGE) "extract-lvs $(1)" $(B)/$(1)/extract_lvs.log env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=lvs \
 	    $(MAGIC) verify/extract.tcl
 	@test -s $$@
-$(B)/$(1)/$(1).c.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
-	@$(STAGE) "extract-c $(1)" $(B)/$(1)/extract_c.log env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=c \
+$(B)/$(1)/$(1).rc.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
+	@$(STAGE) "extract-rc $(1)" $(B)/$(1)/extract_rc.log env EH_MAG=$(B)/$(1)/$(1).mag EH_TOP=$(1) EH_OUT=$$@ EH_MODE=rc \
 	    $(MAGIC) verify/extract.tcl
 	@test -s $$@
 
@@ -61,9 +61,9 @@ $(R)/$(1).rowinv.res: $(B)/$(1)/$(1).gds verify/rowinv.py
 	    lef=$(B)/$(1)/$(1).lef
 $(R)/$(1).kitxor.res: $(B)/$(1)/$(1).gds verify/kitxor.py
 	@$(STAGE) "kitxor $(1)" $(B)/$(1)/kitxor.log tclsh verify/check.tcl kitxor $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds
-$(R)/$(1).func-%.res: $(B)/$(1)/$(1).c.spice char/bench.tcl tcl/ncl.tcl verify/check.tcl
+$(R)/$(1).func-%.res: $(B)/$(1)/$(1).rc.spice char/bench.tcl tcl/ncl.tcl verify/check.tcl
 	@$(STAGE) "func-$$* $(1)" $(B)/$(1)/func_$$*.log tclsh verify/check.tcl func $$@ cell=$(1) corner=$$* \
-	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).c.spice dir=$(B)/$(1)
+	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).rc.spice dir=$(B)/$(1)
 $(R)/$(1).lef-same.res: $(B)/$(1)/$(1).lef cells/$(1)/$(1).lef verify/check.tcl
 	@tclsh verify/check.tcl same $$@ committed=cells/$(1)/$(1).lef built=$(B)/$(1)/$(1).lef > /dev/null
 endef
@@ -82,8 +82,8 @@ $(R)/vlint.res: $(B)/$(LIB).v verify/check.tcl
 	@$(STAGE) "Verilog iverilog+verilator" $(B)/vlint.log tclsh verify/check.tcl vlint $@ verilog=$< dir=$(B)
 
 # the proof: all gates in one ngspice session per corner, against the models
-PROOFIN := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl=$(B)/$(c)/$(c).c.spice)
-$(R)/proof-%.res: $(foreach c,$(CELLS),$(B)/$(c)/$(c).c.spice) $(B)/$(LIB).v char/proof.tcl char/bench.tcl
+PROOFIN := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl=$(B)/$(c)/$(c).rc.spice)
+$(R)/proof-%.res: $(foreach c,$(CELLS),$(B)/$(c)/$(c).rc.spice) $(B)/$(LIB).v char/proof.tcl char/bench.tcl
 	@$(STAGE) "proof $* ($(words $(CELLS)) gates, one session)" $(B)/proof_$*.log \
 	    tclsh char/proof.tcl $(B)/proof_$* $(B)/$(LIB).v $* $(PROOFIN)
 	@cp $(B)/proof_$*/proof-$*.res $@

@@ -1,5 +1,5 @@
 # proof.tcl -- the one-session proof: every NCL gate, extracted with parasitic
-# C, walked in ONE ngspice session per corner (models loaded once) through
+# R and C, walked in ONE ngspice session per corner (models loaded once) through
 # ncl::walk, and the same stimulus run through the Verilog models in iverilog;
 # the held state of every gate at every step must agree.
 #

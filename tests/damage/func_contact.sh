@@ -3,5 +3,5 @@ source $ROOT/tests/damage/common.inc
 edit 'set x [lindex [dict get $plan gx] end]
       box values [um [expr {$x - 0.085}]] [um [expr {$fp::PADY - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$fp::PADY + 0.085}]]
       erase pc'
-extract c $D/$C.c.spice
-check func $TMPD/res cell=$C corner=tt spec=$ROOT/cells/$C/$C.tcl netlist=$D/$C.c.spice dir=$D
+extract rc $D/$C.rc.spice
+check func $TMPD/res cell=$C corner=tt spec=$ROOT/cells/$C/$C.tcl netlist=$D/$C.rc.spice dir=$D

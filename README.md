@@ -49,7 +49,7 @@ regenerated LEF over the committed `cells/*/*.lef` and `lib/sky130_eh_sc_hd.lef`
 - `rowinv`: row invariants from the GDS and the LEF.
 - `kitxor`: diff/poly/licon/li1/met1 XOR against every kit cell in four
   orientations finds none equal.
-- `func-tt`, `func-ss`: the extracted netlist (with parasitic C) walked through
+- `func-tt`, `func-ss`: the extracted netlist (parasitic R and C, Magic extresist) walked through
   every input subset, DATA→NULL→DATA in two orders, checked against the NCL
   model at tt (25 C, 1.80 V) and ss (100 C, 1.60 V).
 - `lef-same`: committed LEF equals the regenerated one.
