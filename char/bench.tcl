@@ -21,6 +21,12 @@ namespace eval bench {
     variable period 2e-9     ;# one walk step
     variable slew   50e-12   ;# input 0-100 % ramp
     variable cload  5e-15    ;# load on each output
+    # Disturb: in every step of a gate with state, a 20 uA, 300 ps current
+    # pulse pushes its state node yb toward the other rail. A node that is
+    # held (static) recovers; a node left floating (a cut hold path) flips
+    # and the output is wrong at the end of the step.
+    variable dist   20e-6
+    variable distw  300e-12
 }
 
 proc bench::corner {name} {
@@ -46,6 +52,24 @@ proc bench::header {corner} {
     append s ".option reltol=1e-3 savecurrents=0\n"
     append s "VDD vdd 0 [dict get $c vdd]\n"
     return $s
+}
+
+# PWL current into yb: mid-step pulses against the held state (Y=1 means yb
+# low: push it up; Y=0: pull it down)
+proc bench::disturb {steps} {
+    variable period; variable dist; variable distw
+    set pts "0 0"
+    set k 0
+    foreach st $steps {
+        if {$k > 0} {
+            set a [expr {[lindex $st 1] ? $dist : -$dist}]
+            set t0 [expr {($k + 0.4) * $period}]
+            lappend pts [format %.4g $t0] 0 [format %.4g [expr {$t0 + 10e-12}]] $a \
+                [format %.4g [expr {$t0 + $distw}]] $a [format %.4g [expr {$t0 + $distw + 10e-12}]] 0
+        }
+        incr k
+    }
+    return "PWL([join $pts { }])"
 }
 
 # PWL text for one input over the steps
@@ -97,6 +121,9 @@ proc bench::walkdeck {corner cells deck} {
         append s "CL$i Y_$i 0 $cload\n"
         foreach p [ncl::inputs $spec] {
             append s "V${p}_$i ${p}_$i 0 [bench::pwl $steps $p $vdd]\n"
+        }
+        if {[ncl::hysteretic $spec]} {
+            append s "ID$i 0 X$i.yb [bench::disturb $steps]\n"
         }
         set k 0
         foreach st $steps {

@@ -229,6 +229,20 @@ proc gen::build {cellfile outdir} {
         }
         incr idx
     }
+    # internal nets keep their schematic names in the extracted netlist
+    set named [concat $order VGND VPWR]
+    foreach r {n p} y {0.59 1.98} {
+        set nets [dict get $plan ${r}nodes]
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            set net [lindex $nets $k]
+            if {$net in $named} continue
+            set x [lindex $nodes $k]
+            box values [fp::fmt $x]um [fp::fmt $y]um [fp::fmt $x]um [fp::fmt $y]um
+            label $net FreeSans 0.1um 0 0 0 c locali
+            lappend named $net
+        }
+    }
+    select clear
     select top cell
     return $name
 }

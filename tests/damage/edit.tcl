@@ -3,7 +3,9 @@
 set root $env(ROOT)
 source $root/tcl/cellspec.tcl
 source $root/tcl/floorplan.tcl
-set plan [fp::plan [cellspec::load $env(EH_SPEC)]]
+source $root/tcl/route.tcl
+set spec [cellspec::load $env(EH_SPEC)]
+set plan [fp::plan $spec]
 addpath $env(EH_DIR)
 load $env(EH_CELL) -silent
 proc um {v} {return [format %.3fum $v]}
