@@ -18,7 +18,7 @@ namespace eval bench {
         tt {lib tt temp 25  vdd 1.80}
         ss {lib ss temp 100 vdd 1.60}
     }
-    variable period 2e-9     ;# one walk step
+    variable period 4e-9     ;# one walk step
     variable slew   50e-12   ;# input 0-100 % ramp
     variable cload  5e-15    ;# load on each output
     # Disturb: in every step of a gate with state, a 20 uA, 300 ps current
@@ -63,7 +63,7 @@ proc bench::disturb {steps} {
     foreach st $steps {
         if {$k > 0} {
             set a [expr {[lindex $st 1] ? $dist : -$dist}]
-            set t0 [expr {($k + 0.4) * $period}]
+            set t0 [expr {($k + 0.5) * $period}]
             lappend pts [format %.4g $t0] 0 [format %.4g [expr {$t0 + 10e-12}]] $a \
                 [format %.4g [expr {$t0 + $distw}]] $a [format %.4g [expr {$t0 + $distw + 10e-12}]] 0
         }
