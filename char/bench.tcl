@@ -21,12 +21,13 @@ namespace eval bench {
     variable period 4e-9     ;# one walk step
     variable slew   50e-12   ;# input 0-100 % ramp
     variable cload  5e-15    ;# load on each output
-    # Disturb: in every step of a gate with state, a 20 uA, 300 ps current
-    # pulse pushes its state node yb toward the other rail. A node that is
-    # held (static) recovers; a node left floating (a cut hold path) flips
-    # and the output is wrong at the end of the step.
-    variable dist   20e-6
-    variable distw  300e-12
+    # Disturb: in every step of a gate with state, a 4 uA current pushes its
+    # state node yb toward the other rail from 0.3 to 0.9 of the step (9.6 fC).
+    # A held node stays put (the weakest keeper, L 4 um at ss, gives more than
+    # 4 uA); a node left floating (a cut hold path) flips and the output is
+    # wrong at the end of the step.
+    variable dist   4e-6
+    variable distw  2.4e-9
 }
 
 proc bench::corner {name} {
@@ -63,7 +64,7 @@ proc bench::disturb {steps} {
     foreach st $steps {
         if {$k > 0} {
             set a [expr {[lindex $st 1] ? $dist : -$dist}]
-            set t0 [expr {($k + 0.5) * $period}]
+            set t0 [expr {($k + 0.3) * $period}]
             lappend pts [format %.4g $t0] 0 [format %.4g [expr {$t0 + 10e-12}]] $a \
                 [format %.4g [expr {$t0 + $distw}]] $a [format %.4g [expr {$t0 + $distw + 10e-12}]] 0
         }
