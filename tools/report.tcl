@@ -7,15 +7,28 @@ source $root/tcl/ncl.tcl
 lassign $argv out resdir
 set files [lrange $argv 2 end]
 
-# the smallest kit composite with the same set/hold behaviour, per gate
+# Kit composites with the same set/hold behaviour. Gates without state: the
+# kit OR. TH22: maj3 with Y fed back (the issue's yardstick). Other gates with
+# hysteresis: the kit cell(s) for the set function, the OR of the inputs, and
+# a21o_1 making Y = set + Y.(any input) with Y fed back -- a composite, not a
+# proven minimum.
 set yard {
-    th12 {sky130_fd_sc_hd__or2_1 "or2_1"}
-    th13 {sky130_fd_sc_hd__or3_1 "or3_1"}
-    th22 {sky130_fd_sc_hd__maj3_1 "maj3_1, Y fed back to one input"}
+    th12     {{or2_1} "or2_1"}
+    th13     {{or3_1} "or3_1"}
+    th22     {{maj3_1} "maj3_1, Y fed back"}
+    th23     {{maj3_1 or3_1 a21o_1} "maj3 + or3 + a21o"}
+    th33     {{and3_1 or3_1 a21o_1} "and3 + or3 + a21o"}
+    th44     {{and4_1 or4_1 a21o_1} "and4 + or4 + a21o"}
+    th23w2   {{a21o_1 or3_1 a21o_1} "a21o (A+BC) + or3 + a21o"}
+    th33w2   {{o21a_1 or3_1 a21o_1} "o21a (A(B+C)) + or3 + a21o"}
+    th34w2   {{a31o_1 o31a_1 or4_1 or4_1 a21o_1} "a31o + o31a + or4 + or4 + a21o"}
+    th24comp {{o22a_1 or4_1 a21o_1} "o22a ((A+B)(C+D)) + or4 + a21o"}
+    thand0   {{a22o_1 a21o_1 or4_1 a21o_1} "a22o + a21o + or4 + a21o"}
+    th54w22  {{o211a_1 or4_1 a21o_1} "o211a (AB(C+D)) + or4 + a21o"}
 }
 set yard2 {
-    th12 {sky130_fd_sc_hd__or2_2 "or2_2"}
-    th22 {sky130_fd_sc_hd__maj3_2 "maj3_2, Y fed back to one input"}
+    th12 {{or2_2} "or2_2"}
+    th22 {{maj3_2} "maj3_2, Y fed back"}
 }
 set lib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set fh [open $lib]; set libtext [read $fh]; close $fh
@@ -23,7 +36,7 @@ proc kitarea {cell} {
     global libtext
     set i [string first "cell (\"$cell\")" $libtext]
     if {$i < 0} {return ""}
-    if {[regexp {area : ([0-9.]+)} [string range $libtext $i [expr {$i + 4000}]] -> a]} {
+    if {[regexp {area : ([0-9.]+)} [string range $libtext $i [expr {$i + 40000}]] -> a]} {
         return [format %.2f $a]
     }
     return ""
@@ -50,9 +63,15 @@ foreach f [lsort $files] {
     set y [expr {$drive == 1 ? $yard : $yard2}]
     set ks ""; set ka ""; set kr ""
     if {[dict exists $y $gate]} {
-        lassign [dict get $y $gate] kc ks
-        set ka [kitarea $kc]
-        if {$ka ne ""} {set kr [format %.2f [expr {$area / $ka}]]}
+        lassign [dict get $y $gate] kcs ks
+        set ka 0.0
+        foreach kc $kcs {
+            set a [kitarea sky130_fd_sc_hd__$kc]
+            if {$a eq ""} {error "no area for $kc in the kit Liberty"}
+            set ka [expr {$ka + $a}]
+        }
+        set ka [format %.2f $ka]
+        set kr [format %.2f [expr {$area / $ka}]]
     }
     set r $resdir/$name
     set drc "[verdict $r.drc-magic.res] / [verdict $r.drc-klayout.res]"
