@@ -32,8 +32,11 @@ weak-pfet corner.
 | 4 | 4.0 | 1.26 V | 1.42 V | 1.34 V |
 | 5 | 5.0 | 1.25 V | 1.42 V | 1.34 V |
 
-A five-deep stack with L 5 still left TH23's output at 0.56-0.84 V at ss
-after 4 ns steps (slow reset): TH23 is not in the library yet.
+TH23 (set network (A+B)(C+AB), five-deep reset stack A A B C B, L 5 keepers)
+was built, DRC/LVS clean, and failed the ss walk in 15 of 49 steps: the reset
+does not complete within a 4 ns step (Y 0.83-0.96 V where 0 is due) and the
+L 5 pfet keeper gives way to the walk's 4 uA disturb (Y 1.47 V). TH23 is not
+in the library yet; its cell file is kept out of `cells/`.
 
 ## Why not static everywhere
 The static forms of TH33 (16 devices) and TH23w2 (14) found no routable
