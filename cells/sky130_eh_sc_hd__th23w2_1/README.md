@@ -1,0 +1,14 @@
+# sky130_eh_sc_hd__th23w2_1 (datasheet stub)
+
+**Function.** Y rises when A + B.C, then holds 1 until every input is 0 (NULL);
+from 0 it holds until the set function is true.
+
+**Circuit.** Semi-static (10 devices, see `docs/circuits.md`): set network
+A parallel to B.C in series (nfet_01v8 W 0.52 L 0.15) pulls yb down; reset chain A', C', B' in series
+(pfet_01v8_hvt W 0.94 L 0.15) pulls it up at NULL; keeper inverter with gate Y,
+nfet W 0.52 and pfet W 0.94 both L 3 um; output inverter.
+
+**Size.** 13 sites (5.98 × 2.72 um). Placement and met1 wiring proposed by
+`tools/explore.tcl` (the narrowest routable order) and derived by `tcl/route.tcl`.
+
+Status, area against the kit composite, and the proof: `reports/cells.md`.
