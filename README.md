@@ -6,10 +6,17 @@ height (2.72 um), unithd site (0.46 um), rails, wells and implant bands, li1
 pins on the router's track crossings, no taps inside (the kit's tap cell is
 used).
 
-Every cell is one Tcl file of devices, sizes and nets (`cells/<cell>/<cell>.tcl`)
-and a hand-written CDL (`cells/<cell>/<cell>.cdl`, the LVS reference). The
-layout is generated from the Tcl file only, by one set of Tcl procedures that
-call Magic's sky130 device generators (`tcl/gen.tcl`). Nothing is hand-drawn.
+Every cell is one Tcl file of devices, sizes, nets and their placement in the
+two diffusion rows (`cells/<cell>/<cell>.tcl`) and a hand-written CDL
+(`cells/<cell>/<cell>.cdl`, the LVS reference). The layout is generated from
+the Tcl file only, by one set of Tcl procedures that call Magic's sky130
+device generators (`tcl/gen.tcl`); the met1 wiring is derived from the nets by
+a deterministic lane router (`tcl/route.tcl`). Nothing is hand-drawn.
+
+Cells (see `reports/cells.md` for size, kit comparison and check status):
+th12_1, th12_2, th13_1, th22_1, th22_2 (static), th23w2_1, th24comp_1,
+th33_1, th33w2_1, th44_1, th54w22_1 (semi-static, long-gate keeper; why in
+`docs/circuits.md`). Not yet: th23, th34w2, thand0.
 
 ## Prerequisites
 
@@ -31,11 +38,14 @@ regenerated LEF over the committed `cells/*/*.lef` and `lib/sky130_eh_sc_hd.lef`
 | folder | concern |
 |---|---|
 | `cells/<cell>/` | the cell's Tcl source, CDL, committed LEF, datasheet stub (README.md) |
-| `tcl/` | cell-file reader (`cellspec.tcl`), row template (`floorplan.tcl`), Magic generator (`gen.tcl`), NCL behaviour (`ncl.tcl`), LEF merge |
+| `tcl/` | cell-file reader (`cellspec.tcl`), row template (`floorplan.tcl`), met1 router (`route.tcl`), Magic generator (`gen.tcl`), NCL behaviour (`ncl.tcl`), Verilog models (`verilog.tcl`), LEF merge |
 | `verify/` | DRC benches and checks (Magic, KLayout deck), extraction, LVS, row invariants, kit XOR, the check driver `check.tcl` |
-| `char/` | the one ngspice bench harness (`bench.tcl`) |
+| `char/` | the one ngspice bench harness (`bench.tcl`) and the one-session proof (`proof.tcl`) |
+| `tools/` | stage timer, `explore.tcl` (proposes routable row orders for a cell's devices), `report.tcl` |
+| `docs/` | circuit styles and their measurements |
+| `reports/` | `cells.md`: one table of every cell (`make report` after `make test`) |
 | `tests/` | bad-input cases (`cases/`), damage tests (`damage/`), the summary |
-| `lib/` | merged views (committed: LEF) |
+| `lib/` | merged views (committed: LEF, Verilog) |
 | `build/` | everything generated (never committed) |
 
 ## Checks per cell (`make test`)
@@ -54,7 +64,21 @@ regenerated LEF over the committed `cells/*/*.lef` and `lib/sky130_eh_sc_hd.lef`
   model at tt (25 C, 1.80 V) and ss (100 C, 1.60 V).
 - `lef-same`: committed LEF equals the regenerated one.
 
-Each check is shown to fail on a damaged copy (`tests/damage/`).
+Library-wide: the set function of every gate derived from its weights and
+threshold against the published table (`tests/cases/ncl_gates.txt`); the
+Verilog models (state as a latch, specify placeholders until the Liberty
+exists) in iverilog and Verilator -Wall, with and without power pins; the
+merged LEF and Verilog equal to the committed ones; and **the proof**: every
+gate, extracted with R and C, walked in one ngspice session per corner (tt
+25 C 1.80 V, ss 100 C 1.60 V) through every input subset raised from NULL in
+two orders and lowered back, a 4 uA disturb pushing each gate's state node
+against its held value mid-step, compared step by step with the same walk of
+the Verilog models in iverilog. It takes about 250 s per corner for 11 gates
+(8-core machine, both corners in parallel).
+
+Each check is shown to fail on a damaged copy (`tests/damage/`), including
+the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and
+th33's hold path opened (the proof fails).
 
 ## Cells
 
