@@ -19,6 +19,10 @@ R          := $(B)/results
 LIB        := sky130_eh_sc_hd
 
 CELLS      := $(sort $(notdir $(wildcard cells/$(LIB)__*)))
+# the list of cells as a file that changes only when the set changes, so the
+# merged views rebuild when a cell is added or removed
+CELLLIST   := $(B)/cells.list
+$(shell mkdir -p $(B); echo "$(CELLS)" | cmp -s - $(CELLLIST) || echo "$(CELLS)" > $(CELLLIST))
 GENSRC     := tcl/cellspec.tcl tcl/floorplan.tcl tcl/gen.tcl
 CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
 
@@ -70,11 +74,11 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 # ---- library views ---------------------------------------------------------
-$(B)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) tcl/merge_lef.tcl
+$(B)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) tcl/merge_lef.tcl $(CELLLIST)
 	@$(STAGE) "merge LEF" $(B)/merge_lef.log tclsh tcl/merge_lef.tcl $@ $(filter %.lef,$^)
-$(B)/$(LIB).gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) verify/merge_gds.py
+$(B)/$(LIB).gds: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) verify/merge_gds.py $(CELLLIST)
 	@$(STAGE) "merge GDS" $(B)/merge_gds.log python3 verify/merge_gds.py $@ $(filter %.gds,$^)
-$(B)/$(LIB).v: $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) tcl/verilog.tcl tcl/ncl.tcl tcl/cellspec.tcl
+$(B)/$(LIB).v: $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) tcl/verilog.tcl tcl/ncl.tcl tcl/cellspec.tcl $(CELLLIST)
 	@$(STAGE) "Verilog models" $(B)/verilog.log tclsh tcl/verilog.tcl $@ $(filter cells/%,$^)
 $(R)/lib-v-same.res: $(B)/$(LIB).v lib/$(LIB).v
 	@tclsh verify/check.tcl same $@ committed=lib/$(LIB).v built=$(B)/$(LIB).v > /dev/null
