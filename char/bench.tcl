@@ -158,32 +158,46 @@ proc bench::run {deck} {
     return $res
 }
 
-# Walk every cell; a sample passes when Y is within 10 % of VDD of the model.
+# Y at the end of a step as a logic level: 1 / 0 within 10 % of a rail, else X
+proc bench::logic {v vdd} {
+    if {$v > 0.9 * $vdd} {return 1}
+    if {$v < 0.1 * $vdd} {return 0}
+    return "X([format %.2f $v]V)"
+}
+
+# the samples of a walk deck: dict cell -> list of {step inputs model level}
+proc bench::samples {plan res vdd} {
+    set out {}
+    dict for {name p} $plan {
+        set i [dict get $p index]
+        set k 0
+        set l {}
+        foreach st [dict get $p steps] {
+            lassign $st vals exp
+            set key c${i}_s$k
+            set got [expr {[dict exists $res $key] ? [bench::logic [dict get $res $key] $vdd] : "none"}]
+            lappend l [list $k $vals $exp $got]
+            incr k
+        }
+        dict set out $name $l
+    }
+    return $out
+}
+
+# Walk every cell; a step passes when Y is within 10 % of VDD of the model.
 proc bench::walkcheck {corner cells dir} {
     file mkdir $dir
     set deck [file join $dir walk_$corner.sp]
     set plan [bench::walkdeck $corner $cells $deck]
     set vdd [dict get [bench::corner $corner] vdd]
-    set res [bench::run $deck]
     set out {}
-    dict for {name p} $plan {
-        set i [dict get $p index]
+    dict for {name l} [bench::samples $plan [bench::run $deck] $vdd] {
         set fails {}
-        set k 0
-        foreach st [dict get $p steps] {
-            lassign $st vals exp
-            set key c${i}_s$k
-            if {![dict exists $res $key]} {
-                lappend fails "step $k: no measurement (see $deck log)"
-            } else {
-                set v [dict get $res $key]
-                if {abs($v - $exp * $vdd) > 0.1 * $vdd} {
-                    lappend fails "step $k inputs [bench::fmtvals $vals]: Y=[format %.3f $v] V, model $exp"
-                }
-            }
-            incr k
+        foreach s $l {
+            lassign $s k vals exp got
+            if {$got ne $exp} {lappend fails "step $k inputs [bench::fmtvals $vals]: Y $got, model $exp"}
         }
-        dict set out $name [list [expr {[llength $fails] == 0}] $k $fails]
+        dict set out $name [list [expr {[llength $fails] == 0}] [llength $l] $fails]
     }
     return $out
 }

@@ -73,27 +73,18 @@ foreach corner [split $corners ,] {
     set sres [bench::run $deck]
     set ts [expr {([clock milliseconds] - $t0) / 1000.0}]
     set fails {}
-    dict for {name p} $plan {
-        set i [dict get $p index]
-        set k 0
+    dict for {name l} [bench::samples $plan $sres $vdd] {
+        set i [dict get $plan $name index]
         set bad 0
-        foreach st [dict get $p steps] {
-            lassign $st vals exp
-            set key c${i}_s$k
-            if {![dict exists $sres $key]} {
-                set s "none"
-            } else {
-                set v [dict get $sres $key]
-                set s [expr {$v > 0.9 * $vdd ? 1 : ($v < 0.1 * $vdd ? 0 : "X([format %.2f $v]V)")}]
-            }
+        foreach s $l {
+            lassign $s k vals exp got
             set vv [expr {[dict exists $vres $i $k] ? [dict get $vres $i $k] : "none"}]
-            if {$s ne $vv} {
+            if {$got ne $vv} {
                 incr bad
-                lappend fails "$name $corner step $k inputs [bench::fmtvals $vals]: spice $s, verilog $vv"
+                lappend fails "$name $corner step $k inputs [bench::fmtvals $vals]: spice $got, verilog $vv"
             }
-            incr k
         }
-        lappend rows [list $name $corner $k [expr {$bad ? "FAIL ($bad)" : "agree"}]]
+        lappend rows [list $name $corner [llength $l] [expr {$bad ? "FAIL ($bad)" : "agree"}]]
     }
     foreach f [lrange $fails 0 19] {puts "  DISAGREE $f"}
     set ok [expr {[llength $fails] == 0}]
