@@ -32,8 +32,10 @@ all: $(B)/$(LIB).lef $(B)/$(LIB).gds $(B)/$(LIB).v
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
 
 # ---- per cell --------------------------------------------------------------
+# a cell that 'extends' another also depends on that cell's file
+BASEOF = $(foreach b,$(shell sed -n 's/^extends *//p' cells/$(1)/$(1).tcl),cells/$(b)/$(b).tcl)
 define CELL_RULES
-$(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(GENSRC)
+$(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(call BASEOF,$(1)) $(GENSRC)
 	@mkdir -p $(B)/$(1)
 	@$(STAGE) "layout $(1)" $(B)/$(1)/gen.log env EH_CELLFILE=cells/$(1)/$(1).tcl EH_OUTDIR=$(B)/$(1) \
 	    $(MAGIC) tcl/gen.tcl

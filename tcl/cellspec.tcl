@@ -19,6 +19,8 @@
 #                                      from its centre (default L/2 + 0.165):
 #                                      room for met1 beside a vertical wire
 #   function KIND ARGS                 behaviour for the checks (see below)
+#   extends BASE                       start from cell BASE's file (first
+#                                      command; used by the drive-2 cells)
 #
 # met1 wiring is not declared: tcl/route.tcl derives it from the nets.
 # The loader returns a dict; every error names the cell file and line.
@@ -54,18 +56,25 @@ proc cellspec::load {file} {
     variable cur
     variable spec
     array unset cur
+    set spec [dict create name "" sites 0 pins {} devices {} order {} rows {} \
+                  links {} widen {} function {} file $file lines {} inherited {}]
+    cellspec::run $file
+    check
+    return $spec
+}
+
+# Evaluate one cell file command by command (errors carry its line number).
+proc cellspec::run {file} {
+    variable cur
     set cur(file) $file
     if {![file readable $file]} {error "$file: cannot read cell file"}
     set fh [open $file]
     set text [read $fh]
     close $fh
-    set spec [dict create name "" sites 0 pins {} devices {} order {} rows {} \
-                  links {} widen {} function {} file $file lines {}]
     set in [interp create -safe]
-    foreach c {cell sites pin device row link widen function} {
+    foreach c {cell sites pin device row link widen function extends} {
         $in alias $c cellspec::cmd_$c
     }
-    # Evaluate command by command so errors carry a line number.
     set lineno 1
     set buf ""
     set bufline 1
@@ -85,8 +94,26 @@ proc cellspec::load {file} {
     interp delete $in
     if {$buf ne ""} {set cur(line) $bufline; fail "unterminated command"}
     unset -nocomplain cur(line)
-    check
-    return $spec
+}
+
+# extends BASE: this cell starts as a copy of cell BASE (its file in the
+# sibling folder); it may then add devices and pins and give new rows, sites,
+# widen and link lines. Used for the drive-2 cells, which add output devices.
+proc cellspec::cmd_extends {base} {
+    variable cur
+    variable spec
+    if {[dict get $spec name] ne "" || [dict size [dict get $spec devices]]} {
+        fail "extends must come before the cell's own commands"
+    }
+    set here $cur(file)
+    set line $cur(line)
+    set bf [file join [file dirname [file dirname $here]] $base $base.tcl]
+    cellspec::run $bf
+    set cur(file) $here
+    set cur(line) $line
+    # what the base gave may be given again by this cell
+    dict set spec inherited [list sites rown rowp links]
+    dict set spec lines {}
 }
 
 proc cellspec::cmd_cell {name} {
@@ -146,12 +173,18 @@ proc cellspec::cmd_device {name model terms w {l 0.15} {nf 1}} {
 proc cellspec::cmd_row {which devs} {
     variable spec
     if {$which ni {n p}} {fail "row '$which' is not n|p"}
-    if {[dict exists $spec rows $which]} {fail "row $which given twice"}
+    if {[dict exists $spec rows $which] && "row$which" ni [dict get $spec inherited]} {fail "row $which given twice"}
+    dict set spec inherited [lsearch -all -inline -not -exact [dict get $spec inherited] row$which]
     dict set spec rows $which $devs
     cellspec::mark row$which
 }
 proc cellspec::cmd_link {net k} {
     variable spec
+    # a cell that extends another gives all its links anew
+    if {"links" in [dict get $spec inherited]} {
+        dict set spec links {}
+        dict set spec inherited [lsearch -all -inline -not -exact [dict get $spec inherited] links]
+    }
     if {![string is integer -strict $k]} {fail "link $net: node index '$k'"}
     dict lappend spec links [list $net $k]
     cellspec::mark link$k

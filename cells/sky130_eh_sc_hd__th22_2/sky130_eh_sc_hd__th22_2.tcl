@@ -1,39 +1,18 @@
-# TH22 at drive 2: the th22_1 network with two parallel output inverters.
-# Static, 12 devices: yb is pulled down by  A.(B+Y) + B.Y  (= maj(A,B,Y)) and
-# up by the same network of pfets on A', B', Y'; the inverter gives Y.
-# Measured alternatives (see README): a weak-keeper TH22 needs keeper L >= 2 um
-# to hold against the hvt pull-up at sf (10 sites); the static form takes 9.
+# TH22 at drive 2: the th22_1 network with two parallel output inverters
+# (twice the th22_1 output stage, as the kit's _2 cells relate to _1).
+extends  sky130_eh_sc_hd__th22_1
 cell     sky130_eh_sc_hd__th22_2
 sites    11
-function threshold {A 1 B 1} 2
-pin A input
-pin B input
-pin Y output
 
 #       name   model                       {d   g  s    b  }  W
-device  MNY1   sky130_fd_pr__nfet_01v8     {m   Y  VGND VNB}  0.52
-device  MNB1   sky130_fd_pr__nfet_01v8     {m   B  VGND VNB}  0.52
-device  MNA    sky130_fd_pr__nfet_01v8     {yb  A  m    VNB}  0.52
-device  MNB2   sky130_fd_pr__nfet_01v8     {yb  B  k    VNB}  0.52
-device  MNY2   sky130_fd_pr__nfet_01v8     {k   Y  VGND VNB}  0.52
-device  MNI    sky130_fd_pr__nfet_01v8     {Y   yb VGND VNB}  0.52
 device  MNI2   sky130_fd_pr__nfet_01v8     {Y   yb VGND VNB}  0.52
-device  MPY1   sky130_fd_pr__pfet_01v8_hvt {mp  Y  VPWR VPB}  0.94
-device  MPB1   sky130_fd_pr__pfet_01v8_hvt {mp  B  VPWR VPB}  0.94
-device  MPA    sky130_fd_pr__pfet_01v8_hvt {yb  A  mp   VPB}  0.94
-device  MPB2   sky130_fd_pr__pfet_01v8_hvt {yb  B  kp   VPB}  0.94
-device  MPY2   sky130_fd_pr__pfet_01v8_hvt {kp  Y  VPWR VPB}  0.94
-device  MPI    sky130_fd_pr__pfet_01v8_hvt {Y   yb VPWR VPB}  0.94
 device  MPI2   sky130_fd_pr__pfet_01v8_hvt {Y   yb VPWR VPB}  0.94
 
 # columns Y B A B Y yb yb;  n nodes: m VGND m yb k VGND Y VGND;  p: likewise
 row n {MNY1 MNB1 MNA MNB2 MNY2 MNI MNI2}
 row p {MPY1 MPB1 MPA MPB2 MPY2 MPI MPI2}
-# yb crosses the pad band in li1 between the A and B pads
-widen 2 0.34
-widen 3 0.34
-link  yb 3
 # Y sits between the two output devices and crosses the band in li1 too
 widen 5 0.34
 widen 6 0.34
+link  yb 3
 link  Y  6
