@@ -55,6 +55,7 @@ foreach cf $cells {
 }
 foreach f $fails {puts "  $f"}
 set ok [expr {$n == 12 && [llength $fails] == 0}]
+file mkdir [file dirname $resfile]
 set fh [open $resfile w]
 puts $fh "[expr {$ok ? "PASS" : "FAIL"}] functions table $n gates derived, [llength $cells] cells checked, [llength $fails] mismatches"
 close $fh
