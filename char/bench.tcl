@@ -55,6 +55,10 @@ proc bench::header {corner} {
     return $s
 }
 
+# a time for the deck, in ns to 0.1 ps: %g-style rounding merged close PWL
+# points late in a long walk (ngspice: "non-increasing PWL time points")
+proc bench::ns {t} { return [format %.4fn [expr {$t * 1e9}]] }
+
 # PWL current into yb: mid-step pulses against the held state (Y=1 means yb
 # low: push it up; Y=0: pull it down)
 proc bench::disturb {steps} {
@@ -65,8 +69,8 @@ proc bench::disturb {steps} {
         if {$k > 0} {
             set a [expr {[lindex $st 1] ? $dist : -$dist}]
             set t0 [expr {($k + 0.3) * $period}]
-            lappend pts [format %.4g $t0] 0 [format %.4g [expr {$t0 + 10e-12}]] $a \
-                [format %.4g [expr {$t0 + $distw}]] $a [format %.4g [expr {$t0 + $distw + 10e-12}]] 0
+            lappend pts [bench::ns $t0] 0 [bench::ns [expr {$t0 + 10e-12}]] $a \
+                [bench::ns [expr {$t0 + $distw}]] $a [bench::ns [expr {$t0 + $distw + 10e-12}]] 0
         }
         incr k
     }
@@ -84,8 +88,8 @@ proc bench::pwl {steps pin vdd} {
         set v [dict get [lindex $st 0] $pin]
         if {$v != $prev} {
             set t0 [expr {$k * $period}]
-            lappend pts [format %.4g $t0] [expr {$prev * $vdd}] \
-                        [format %.4g [expr {$t0 + $slew}]] [expr {$v * $vdd}]
+            lappend pts [bench::ns $t0] [expr {$prev * $vdd}] \
+                        [bench::ns [expr {$t0 + $slew}]] [expr {$v * $vdd}]
             set prev $v
         }
         incr k
@@ -129,13 +133,13 @@ proc bench::walkdeck {corner cells deck} {
         set k 0
         foreach st $steps {
             set t [expr {($k + 0.95) * $period}]
-            append s ".meas tran c${i}_s$k FIND v(Y_$i) AT=[format %.4g $t]\n"
+            append s ".meas tran c${i}_s$k FIND v(Y_$i) AT=[bench::ns $t]\n"
             incr k
         }
         set tend [expr {max($tend, $k * $period)}]
         dict set plan $name [dict create index $i steps $steps]
     }
-    append s ".tran 10p [format %.4g $tend]\n.end\n"
+    append s ".tran 10p [bench::ns $tend]\n.end\n"
     set fh [open $deck w]
     puts -nonewline $fh $s
     close $fh
