@@ -17,4 +17,4 @@ and the verdicts of `make test`. Area = sites × 0.46 × 2.72 um². Ratio = ours
 | `sky130_eh_sc_hd__th44_1` | ABCD, hold | 12 | 16 | 20.02 | and4 + or4 + a21o | 25.03 | 0.80 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th54w22_1` | ABC+ABD, hold | 12 | 16 | 20.02 | o211a (AB(C+D)) + or4 + a21o | 25.03 | 0.80 | pass / pass | pass | pass | pass | pass / pass |
 
-Proof (every gate in one ngspice session per corner against the Verilog models): tt: pass (11 gates, 0 disagreements, ngspice 252.1 s (one session)); ss: pass (11 gates, 0 disagreements, ngspice 246.4 s (one session))
+Proof (every gate in one ngspice session per corner against the Verilog models): tt: pass (11 gates, 0 disagreements, ngspice 259.8 s (one session)); ss: pass (11 gates, 0 disagreements, ngspice 259.1 s (one session))
