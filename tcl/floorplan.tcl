@@ -252,11 +252,6 @@ proc fp::termx {plan term} {
     return [lindex [dict get $plan nx] $k]
 }
 
-# net of a route terminal
-proc fp::termnet {plan term} {
-    regexp {^([npg])([0-9]+)$} $term -> kind k
-    switch $kind {
-        n {return [lindex [dict get $plan nnodes] $k]}
         p {return [lindex [dict get $plan pnodes] $k]}
         g {return [lindex [dict get $plan gates] $k]}
     }

@@ -27,9 +27,9 @@ proc gen::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A device from the kit generator, centred on (x, y), flipped to put its
-# drain on the right when flip is 1. gtd: gate edge to contact centre.
-proc gen::device {dev x y gtd flip} {
+# A device from the kit generator, centred on (x, y) (it is symmetric, so
+# source and drain sides need no flip). gtd: gate edge to contact centre.
+proc gen::device {dev x y gtd} {
     set model [dict get $dev model]
     set p [dict merge [sky130::${model}_defaults] [dict create \
         w [dict get $dev w] l [dict get $dev l] nf 1 m 1 guard 0 \
@@ -74,14 +74,13 @@ proc gen::build {cellfile outdir} {
     set dcol [dict get $plan dcol]
     foreach r {n p} {
         set devs [dict get $plan ${r}devs]
-        set flips [dict get $plan ${r}flip]
         for {set k 0} {$k < [llength $devs]} {incr k} {
             set dev [dict get $spec devices [lindex $devs $k]]
             set w [dict get $dev w]
             set l [dict get $dev l]
             set y [expr {$r eq "n" ? $fp::NTOP - $w / 2.0 : $fp::PBOT + $w / 2.0}]
             set gtd [fp::r5 [expr {[lindex $dcol $k] - $l / 2.0}]]
-            gen::device $dev [lindex $gx $k] $y $gtd [lindex $flips $k]
+            gen::device $dev [lindex $gx $k] $y $gtd
         }
     }
     # flatten the generated devices into one cell
