@@ -252,8 +252,3 @@ proc fp::termx {plan term} {
     return [lindex [dict get $plan nx] $k]
 }
 
-        p {return [lindex [dict get $plan pnodes] $k]}
-        g {return [lindex [dict get $plan gates] $k]}
-    }
-}
-
