@@ -108,6 +108,14 @@ proc fp::plan {spec} {
     set dl [expr {[lindex $dcol 0] + 0.145 + $DMARG}]
     set dr [expr {[lindex $dcol end] + 0.145 + $DMARG}]
     if {$linkl ne ""} {set dl [expr {max($dl, $LINKX + 0.17)}]}
+    # an unlinked end node that met1 must reach takes an mcon landing, which
+    # keeps 0.14 from the cell edge (route::EDGE): node at 0.285 or more
+    if {$linkl eq "" && ([fp::wired $spec [lindex $nn 0]] || [fp::wired $spec [lindex $pn 0]])} {
+        set dl [expr {max($dl, [lindex $dcol 0] + 0.285)}]
+    }
+    if {$linkr eq "" && ([fp::wired $spec [lindex $nn end]] || [fp::wired $spec [lindex $pn end]])} {
+        set dr [expr {max($dr, [lindex $dcol end] + 0.285)}]
+    }
     if {$linkr ne ""} {set dr [expr {max($dr, $LINKX + 0.17)}]}
     set lo [r5 $dl]
     set hi [r5 [expr {$W - [lindex $rel end] - $dr}]]
@@ -252,3 +260,14 @@ proc fp::termx {plan term} {
     return [lindex [dict get $plan nx] $k]
 }
 
+
+# does met1 have to reach NET at a row node? (not a rail, and on more than
+# one device terminal: a node net on one drain/source alone needs no wire)
+proc fp::wired {spec net} {
+    if {$net in {VPWR VGND}} {return 0}
+    set n 0
+    dict for {d dev} [dict get $spec devices] {
+        foreach t {d g s} {if {[dict get $dev $t] eq $net} {incr n}}
+    }
+    return [expr {$n > 1}]
+}
