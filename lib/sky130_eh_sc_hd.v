@@ -366,6 +366,45 @@ module sky130_eh_sc_hd__th33w2_1 (
     /* verilator lint_on SPECIFYIGN */
 endmodule
 
+// sky130_eh_sc_hd__th34w2_1 -- weights 2 1 1 1, threshold 3: Y rises when AB+AC+AD+BCD, then holds 1 until every input is 0
+// Generated from cells/sky130_eh_sc_hd__th34w2_1/sky130_eh_sc_hd__th34w2_1.tcl by tcl/verilog.tcl.
+module sky130_eh_sc_hd__th34w2_1 (
+`ifdef USE_POWER_PINS
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB,
+    /* verilator lint_on UNUSEDSIGNAL */
+`endif
+    input  A,
+    input  B,
+    input  C,
+    input  D,
+    output Y
+);
+    wire set_ = (A & B) | (A & C) | (A & D) | (B & C & D);
+    wire null_ = ~(A | B | C | D);
+    reg  q;
+    // state: set by the set function, cleared by NULL, held otherwise
+    /* verilator lint_off LATCH */
+    always @(*) begin
+        if (set_) q = 1'b1;
+        else if (null_) q = 1'b0;
+    end
+    /* verilator lint_on LATCH */
+    assign Y = q;
+    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        (A => Y) = (0.0, 0.0);
+        (B => Y) = (0.0, 0.0);
+        (C => Y) = (0.0, 0.0);
+        (D => Y) = (0.0, 0.0);
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
+endmodule
+
 // sky130_eh_sc_hd__th44_1 -- weights 1 1 1 1, threshold 4: Y rises when ABCD, then holds 1 until every input is 0
 // Generated from cells/sky130_eh_sc_hd__th44_1/sky130_eh_sc_hd__th44_1.tcl by tcl/verilog.tcl.
 module sky130_eh_sc_hd__th44_1 (
