@@ -14,9 +14,11 @@ device generators (`tcl/gen.tcl`); the met1 wiring is derived from the nets by
 a deterministic lane router (`tcl/route.tcl`). Nothing is hand-drawn.
 
 Cells (see `reports/cells.md` for size, kit comparison and check status):
-th12_1, th12_2, th13_1, th22_1, th22_2 (static), th23w2_1, th24comp_1,
-th33_1, th33w2_1, th44_1, th54w22_1 (semi-static, long-gate keeper; why in
-`docs/circuits.md`). Not yet: th23, th34w2, thand0.
+th12_1, th12_2, th13_1, th22_1, th22_2 (static); th23_1, th23w2_1,
+th24comp_1, th33_1, th33w2_1, th34w2_1, th44_1, th54w22_1, thand0_1
+(semi-static, long-gate keeper, dummy pfets where the set network doubles an
+input; why in `docs/circuits.md`): all twelve NCL gates at drive 1, TH12 and
+TH22 at drive 2.
 
 ## Prerequisites
 

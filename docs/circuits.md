@@ -32,11 +32,40 @@ weak-pfet corner.
 | 4 | 4.0 | 1.26 V | 1.42 V | 1.34 V |
 | 5 | 5.0 | 1.25 V | 1.42 V | 1.34 V |
 
-TH23 (set network (A+B)(C+AB), five-deep reset stack A A B C B, L 5 keepers)
-was built, DRC/LVS clean, and failed the ss walk in 15 of 49 steps: the reset
-does not complete within a 4 ns step (Y 0.83-0.96 V where 0 is due) and the
-L 5 pfet keeper gives way to the walk's 4 uA disturb (Y 1.47 V). TH23 is not
-in the library yet; its cell file is kept out of `cells/`.
+## Dummy pfets: reset stacks as deep as the inputs, not the set network
+The row template straps each gate column's n and p gate, so a set network
+that uses an input twice gave the p row a second device on that input. The
+first TH23 put both in the reset series (A A B C B, five deep): it needed an
+L 5 keeper, was 20 sites, and failed the ss walk in 15 of 49 steps (reset not
+done within a 4 ns step, Y 0.83-0.96 V where 0 is due; the L 5 pfet keeper gave
+way to the 4 uA disturb, Y 1.47 V).
+
+Now the p half of every doubled column is a **dummy pfet** whose source and
+drain are one net (VPWR where the chain allows, else the node beside it): it
+adds gate capacitance and nothing else, and the reset stack is as deep as
+the number of inputs. Measured (`make test` verdicts, R+C extracted walks,
+4 ns steps, 4 uA disturb):
+
+| cell | set network | devices (dummies) | reset stack | keeper L | sites | walk tt / ss |
+|---|---|---|---|---|---|---|
+| th23_1 | (A+B).(C+A.B) | 14 (2) | 3 | 3.0 | 15 | 49/49, 49/49 |
+| thand0_1 | B.(A+A+C) + A.D | 16 (2) | 4 | 4.0 | 18 | 129/129, 129/129 |
+| th34w2_1 | A.(B+C+D) + B.C.D | 18 (3) | 4 | 4.0 | 19 | 129/129, 129/129 |
+
+Two placement facts found on the way:
+- **One diffusion chain needs at most two odd-degree nodes** in the n row's
+  graph (set network + keeper + inverter nfet). B.(A+C)+A.D leaves four (yb,
+  VGND, m, Y); a second A device from m to VGND, in parallel with the first,
+  leaves two (yb and Y) and costs one column, which a poly bridge joins.
+- **The set network of TH34w2 is an Euler circuit through VGND**; opened at yb
+  it walks B.C.D first, then D, C, B to m and A back to yb, so the two D columns
+  meet (one bridge) and the three dummies sit together on VPWR. The first
+  order tried (keeper at the left, the dummies at the right of the real chain
+  but no bridge) left six nets for five met1 lanes and did not route.
+- An end node that met1 must reach needs its mcon landing 0.14 um from the
+  cell edge; `tcl/floorplan.tcl` now keeps such a node at 0.285 um or more
+  from the edge (no existing cell moved: every committed LEF regenerated
+  byte-equal).
 
 ## Why not static everywhere
 The static forms of TH33 (16 devices) and TH23w2 (14) found no routable
