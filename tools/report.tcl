@@ -21,9 +21,9 @@ set yard {
     th44     {{and4_1 or4_1 a21o_1} "and4 + or4 + a21o"}
     th23w2   {{a21o_1 or3_1 a21o_1} "a21o (A+BC) + or3 + a21o"}
     th33w2   {{o21a_1 or3_1 a21o_1} "o21a (A(B+C)) + or3 + a21o"}
-    th34w2   {{a31o_1 o31a_1 or4_1 or4_1 a21o_1} "a31o + o31a + or4 + or4 + a21o"}
+    th34w2   {{o31a_1 a31o_1 or4_1 a21o_1} "o31a (A(B+C+D)) + a31o (BCD + it) + or4 + a21o"}
     th24comp {{o22a_1 or4_1 a21o_1} "o22a ((A+B)(C+D)) + or4 + a21o"}
-    thand0   {{a22o_1 a21o_1 or4_1 a21o_1} "a22o + a21o + or4 + a21o"}
+    thand0   {{a22o_1 a21o_1 or4_1 a21o_1} "a22o (AB+BC) + a21o (AD + it) + or4 + a21o"}
     th54w22  {{o211a_1 or4_1 a21o_1} "o211a (AB(C+D)) + or4 + a21o"}
 }
 set yard2 {
@@ -36,7 +36,11 @@ proc kitarea {cell} {
     global libtext
     set i [string first "cell (\"$cell\")" $libtext]
     if {$i < 0} {return ""}
-    if {[regexp {area : ([0-9.]+)} [string range $libtext $i [expr {$i + 40000}]] -> a]} {
+    # the area inside this cell's group: up to the next cell's header (some
+    # cells' tables are long)
+    set j [string first "\n    cell (" $libtext [expr {$i + 1}]]
+    if {$j < 0} {set j end}
+    if {[regexp {area\s*:\s*([0-9.]+)} [string range $libtext $i $j] -> a]} {
         return [format %.2f $a]
     }
     return ""

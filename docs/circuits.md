@@ -81,5 +81,5 @@ lanes do not carry the four or five long nets of those networks.
 ## The cost of the keeper
 Long keepers make wide cells (TH33 13 sites, TH44 16) and slow resets at ss
 (a 4 ns walk step is needed; 2 ns failed TH33 at ss). Against the kit
-composites in `reports/cells.md` the semi-static cells are still 0.76-0.81 of
+composites in `reports/cells.md` the semi-static cells are 0.72-0.84 of
 the composite area; TH12/TH13/TH22 are 1.0-1.2 of theirs.
