@@ -9,8 +9,12 @@
 # source of its layout; everything else is derived under build/.
 
 SHELL      := /bin/bash
+.SECONDEXPANSION:
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
+# one thread per ngspice: make -j runs one job per core, and ngspice's
+# OpenMP threads spin against the other jobs
+export OMP_NUM_THREADS := 1
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE      := tools/stage
@@ -106,6 +110,63 @@ views: $(B)/$(LIB).lef
 	@$(MAKE) --no-print-directory $(B)/$(LIB).v && cp $(B)/$(LIB).v lib/$(LIB).v
 	@echo "views updated: cells/*/*.lef lib/$(LIB).lef lib/$(LIB).v"
 
+
+# ---- Liberty (issue 4) -----------------------------------------------------
+# One job per cell x corner: char/liberty.tcl drives ngspice through the bench
+# harness (one session, models loaded once) on the R+C extracted netlist and
+# writes the cell's Liberty group (progress: cell k/n, corner, point, arcs;
+# a summary table at the end); the groups merge into one library per corner.
+# `make liberty` builds both; `make libviews` copies them over the committed
+# lib/ files (a test requires them byte-equal).
+CORNERS    := tt ss
+LIBNAME_tt := $(LIB)__tt_025C_1v80
+LIBNAME_ss := $(LIB)__ss_100C_1v60
+CHARSRC    := char/liberty.tcl char/bench.tcl tcl/ncl.tcl tcl/cellspec.tcl
+LIBCHECKS  := lib-interp-tt lib-interp-ss
+# the cells in the libraries (all by default)
+LIBCELLS   ?= $(CELLS)
+define LIBERTY_RULES
+$(B)/$(1)/$(1).$(2).lib: $(B)/$(1)/$(1).rc.spice cells/$(1)/$(1).tcl $(CHARSRC)
+	@set -o pipefail; env -u MAKEFLAGS -u MFLAGS OMP_NUM_THREADS=1 tclsh char/liberty.tcl cell cells/$(1)/$(1).tcl \
+	    $(B)/$(1)/$(1).rc.spice $(2) $$@ "$(LIBCELLS)" $(B)/$(1)/char < /dev/null 2>&1 | tee $(B)/$(1)/liberty_$(2).log
+$(R)/$(1).lib-interp-$(2).res: $(B)/$(LIBNAME_$(2)).lib $(B)/$(1)/$(1).rc.spice verify/check.tcl $(CHARSRC)
+	@$(STAGE) "lib-interp-$(2) $(1)" $(B)/$(1)/lib_interp_$(2).log env OMP_NUM_THREADS=1 tclsh verify/check.tcl lib-interp $$@ \
+	    cell=$(1) corner=$(2) lib=$(B)/$(LIBNAME_$(2)).lib spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).rc.spice dir=$(B)/$(1)/interp_$(2)
+endef
+$(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),$(eval $(call LIBERTY_RULES,$(c),$(k)))))
+
+define LIBMERGE_RULES
+$(B)/$(LIBNAME_$(1)).lib: $(foreach c,$(LIBCELLS),$(B)/$(c)/$(c).$(1).lib) char/liberty.tcl $(CELLLIST)
+	@tclsh char/liberty.tcl merge $(1) $$@ $$(filter %.$(1).lib,$$^)
+$(R)/lib-liberty-same-$(1).res: $(B)/$(LIBNAME_$(1)).lib lib/$(LIBNAME_$(1)).lib
+	@tclsh verify/check.tcl same $$@ committed=lib/$(LIBNAME_$(1)).lib built=$(B)/$(LIBNAME_$(1)).lib > /dev/null
+$(R)/lib-sta-$(1).res: $(B)/$(LIBNAME_$(1)).lib verify/check.tcl
+	@$(STAGE) "OpenSTA read $(1)" $(B)/sta_$(1).log tclsh verify/check.tcl lib-sta $$@ lib=$(B)/$(LIBNAME_$(1)).lib \
+	    cells="$(LIBCELLS)"
+endef
+$(foreach k,$(CORNERS),$(eval $(call LIBMERGE_RULES,$(k))))
+
+.PHONY: liberty libviews
+liberty: $(foreach k,$(CORNERS),$(B)/$(LIBNAME_$(k)).lib)
+libviews: liberty
+	@$(foreach k,$(CORNERS),cp $(B)/$(LIBNAME_$(k)).lib lib/$(LIBNAME_$(k)).lib;)
+	@echo "views updated: $(foreach k,$(CORNERS),lib/$(LIBNAME_$(k)).lib)"
+LIBERTYRES := $(foreach k,$(CORNERS),$(R)/lib-liberty-same-$(k).res $(R)/lib-sta-$(k).res)
+# the Verilog models' specify delays come from the committed tt Liberty
+$(B)/$(LIB).v: $(wildcard lib/$(LIBNAME_tt).lib) char/liberty.tcl
+# the damage test edits a copy of the merged tt library
+$(R)/damage.liberty_delay_halved.res: $(B)/$(LIBNAME_tt).lib
+
+# NOT YET IN 'make test': characterizing every cell at both corners took far
+# longer than the issue's 20 minutes on 2 cores (see the issue's notes), so
+# the Liberty checks run on their own until it does.
+LIBTESTRES := $(LIBERTYRES) $(foreach c,$(LIBCELLS),$(foreach k,$(LIBCHECKS),$(R)/$(c).$(k).res)) \
+              $(R)/damage.liberty_delay_halved.res
+.PHONY: libtest
+libtest:
+	@$(MAKE) --no-print-directory -k -j$(NPROC) $(LIBTESTRES); \
+	 tclsh tests/summary.tcl $(R) $(LIBTESTRES)
+
 # ---- tests -----------------------------------------------------------------
 CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
 CASES     := $(sort $(basename $(notdir $(wildcard tests/cases/*.case))))
@@ -115,7 +176,7 @@ DAMAGERES := $(foreach k,$(DAMAGES),$(R)/damage.$(k).res)
 
 $(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*.tcl)
 	@$(STAGE) "case $*" $(B)/case_$*.log tests/case.sh $* $@
-$(R)/damage.%.res: tests/damage/%.sh tests/damage.sh all
+$(R)/damage.%.res: tests/damage.sh all $$(wildcard tests/damage/$$*.sh tests/damage_liberty/$$*.sh)
 	@$(STAGE) "damage $*" $(B)/damage_$*.log tests/damage.sh $* $@
 
 $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
@@ -124,7 +185,7 @@ $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(
 LIBRES    := $(R)/functions.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
 checks: $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
 
-NPROC     := $(shell nproc)
+NPROC     := $(shell env -u OMP_NUM_THREADS nproc)
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \

@@ -28,7 +28,7 @@ module sky130_eh_sc_hd__th12_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th12_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -63,7 +63,7 @@ module sky130_eh_sc_hd__th12_2 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th12_2 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -99,7 +99,7 @@ module sky130_eh_sc_hd__th13_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th13_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -135,7 +135,7 @@ module sky130_eh_sc_hd__th22_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th22_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -170,7 +170,7 @@ module sky130_eh_sc_hd__th22_2 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th22_2 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -206,7 +206,7 @@ module sky130_eh_sc_hd__th23_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th23_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -243,7 +243,7 @@ module sky130_eh_sc_hd__th23w2_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th23w2_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -281,7 +281,7 @@ module sky130_eh_sc_hd__th24comp_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th24comp_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -319,7 +319,7 @@ module sky130_eh_sc_hd__th33_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th33_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -356,7 +356,7 @@ module sky130_eh_sc_hd__th33w2_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th33w2_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -394,7 +394,7 @@ module sky130_eh_sc_hd__th34w2_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th34w2_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -433,7 +433,7 @@ module sky130_eh_sc_hd__th44_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th44_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -472,7 +472,7 @@ module sky130_eh_sc_hd__th54w22_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th54w22_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);
@@ -511,7 +511,7 @@ module sky130_eh_sc_hd__thand0_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised
+    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__thand0_1 is not in the tt Liberty yet
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.0, 0.0);

@@ -6,11 +6,33 @@
 # The model encodes set and hold: a latch-style state q that is set when the
 # set function is true, cleared when every input is 0 (NULL), held otherwise.
 # Ports follow the kit: `ifdef USE_POWER_PINS adds VPWR VGND VPB VNB.
-# Specify delays are placeholders (0) until the Liberty exists: said in the file.
+# Specify delays come from the committed tt Liberty (placeholders 0 for a cell
+# not in it, said in the file).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here cellspec.tcl]
 source [file join $here ncl.tcl]
+
+# the committed tt Liberty (if it holds the cell): per input "rise, fall" in
+# ns at the 4th slew and 4th load of the tables
+set ttlib sky130_eh_sc_hd__tt_025C_1v80.lib
+set libtext ""
+if {[file exists [file join $here .. lib $ttlib]]} {
+    source [file join $here .. char liberty.tcl]
+    set fh [open [file join $here .. lib $ttlib]]; set libtext [read $fh]; close $fh
+}
+proc libdelays {name ins} {
+    global libtext
+    if {$libtext eq "" || [string first "cell (\"$name\")" $libtext] < 0} {return ""}
+    set d {}
+    foreach p $ins {
+        set t [lib::tables $libtext $name $p]
+        set r [lindex [dict get $t cell_rise] 2 3 3]
+        set f [lindex [dict get $t cell_fall] 2 3 3]
+        dict set d $p [format "%.3f, %.3f" $r $f]
+    }
+    return $d
+}
 
 proc vmodel {spec} {
     set name [dict get $spec name]
@@ -37,9 +59,21 @@ proc vmodel {spec} {
     append v "    end\n"
     append v "    /* verilator lint_on LATCH */\n"
     append v "    assign Y = q;\n"
-    append v "    // PLACEHOLDER delays (0 ns): replaced by the tt Liberty's once characterised\n"
+    set d [libdelays $name $ins]
+    if {$d eq ""} {
+        append v "    // PLACEHOLDER delays (0 ns): $name is not in the tt Liberty yet\n"
+    } else {
+        append v "    // delays (rise, fall) from lib/$::ttlib: cell_rise/cell_fall at the\n"
+        append v "    // tables' 4th slew and 4th load\n"
+    }
     append v "    /* verilator lint_off SPECIFYIGN */\n    specify\n"
-    foreach p $ins {append v "        ($p => Y) = (0.0, 0.0);\n"}
+    foreach p $ins {
+        if {$d eq ""} {
+            append v "        ($p => Y) = (0.0, 0.0);\n"
+        } else {
+            append v "        ($p => Y) = ([dict get $d $p]);\n"
+        }
+    }
     append v "    endspecify\n    /* verilator lint_on SPECIFYIGN */\n"
     append v "endmodule\n"
     return $v

@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl cellspec.tcl]
 source [file join $root char bench.tcl]
+source [file join $root char liberty.tcl]
 
 set PDK $env(PDK_ROOT)/sky130A
 set MAGICRC $PDK/libs.tech/magic/sky130A.magicrc
@@ -164,6 +165,70 @@ switch $check {
             close $fa; close $fb
         }
         verdict $resfile $ok $check [file tail $a] [expr {$ok ? "identical" : "differs from $b"}]
+    }
+    lib-sta {
+        # OpenSTA reads the library with no warning and lists, per cell, an
+        # arc from every input to Y with both edges
+        set lib [file normalize [opt lib]]
+        set cells [opt cells]
+        set fh [open $lib]; regexp {library \("([^"]+)"\)} [read $fh] -> lname; close $fh
+        set scr [file rootname $lib].sta.tcl
+        set fh [open $scr w]
+        puts $fh "read_liberty $lib"
+        foreach c $cells {puts $fh "report_lib_cell $lname/$c"}
+        puts $fh exit
+        close $fh
+        catch {exec sta -no_init -no_splash -exit $scr 2>@1} out
+        set errs {}
+        foreach l [split $out \n] {
+            if {[regexp -nocase {warning|error} $l]} {lappend errs $l}
+        }
+        set narcs 0
+        foreach c $cells {
+            set spec [cellspec::load [file join $root cells $c $c.tcl]]
+            if {![regexp "Cell $c\n(.*?)(\nCell |\$)" $out -> rep]} {lappend errs "$c not reported"; continue}
+            foreach p [ncl::inputs $spec] {
+                if {![regexp " $p -> Y\n  combinational\n  \\^ -> \\^\n  v -> v" $rep]} {
+                    lappend errs "$c: no arc $p -> Y with both edges"
+                } else {incr narcs}
+            }
+        }
+        puts $out
+        foreach e $errs {puts "  $e"}
+        verdict $resfile [expr {[llength $errs] == 0 && $narcs > 0}] $check [file tail $lib] \
+            "[llength $cells] cells, $narcs arcs, [llength $errs] warnings/errors"
+    }
+    lib-interp {
+        # one arc (the first input, both edges) re-simulated at a slew and a
+        # load between grid points agrees with the tables' bilinear
+        # interpolation within 10 %
+        set top [opt cell]
+        set corner [opt corner]
+        set spec [cellspec::load [opt spec]]
+        set p [lindex [ncl::inputs $spec] 0]
+        set fh [open [opt lib]]; set text [read $fh]; close $fh
+        set tabs [lib::tables $text $top $p]
+        lassign [dict get $tabs cell_rise] i1 i2
+        set n1 [llength $i1]; set n2 [llength $i2]
+        if {$n1 < 4 || $n2 < 5} {verdict $resfile 0 $check $top "tables too small ($n1 x $n2)"}
+        # geometric middles of the 3rd/4th slew and the 4th/5th load
+        set s [expr {sqrt([lindex $i1 2] * [lindex $i1 3])}]
+        set l [expr {sqrt([lindex $i2 3] * [lindex $i2 4])}]
+        set d [bench::charrun $corner $top [file normalize [opt netlist]] $spec [list [list [expr {$s * 1e-9}]] [list [expr {$l * 1e-12}]]] \
+                   [opt dir] "\[interp $top $corner\]" 0]
+        lassign [dict get $d arc,$p,0,0] dr tr df tf
+        set ok 1
+        set detail "$p s=[format %.4f $s]ns l=[format %.5f $l]pF"
+        puts [format "%-16s %10s %10s %8s" table simulated interpolated error]
+        foreach {kind v} [list cell_rise $dr rise_transition $tr cell_fall $df fall_transition $tf] {
+            set v [expr {$v * 1e9}]
+            set t [lib::bilinear [dict get $tabs $kind] $s $l]
+            set e [expr {($t - $v) / $v}]
+            puts [format "%-16s %8.4fns %8.4fns %+7.2f%%" $kind $v $t [expr {$e * 100}]]
+            if {abs($e) > 0.10} {set ok 0}
+            append detail " $kind [format %+.1f%% [expr {$e * 100}]]"
+        }
+        verdict $resfile $ok $check $top "$corner $detail"
     }
     default {error "unknown check $check"}
 }

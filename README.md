@@ -68,8 +68,8 @@ regenerated LEF over the committed `cells/*/*.lef` and `lib/sky130_eh_sc_hd.lef`
 
 Library-wide: the set function of every gate derived from its weights and
 threshold against the published table (`tests/cases/ncl_gates.txt`); the
-Verilog models (state as a latch, specify placeholders until the Liberty
-exists) in iverilog and Verilator -Wall, with and without power pins; the
+Verilog models (state as a latch; specify delays from the committed tt
+Liberty once it exists, until then placeholders said in the file) in iverilog and Verilator -Wall, with and without power pins; the
 merged LEF and Verilog equal to the committed ones; and **the proof**: every
 gate, extracted with R and C, walked in one ngspice session per corner (tt
 25 C 1.80 V, ss 100 C 1.60 V) through every input subset raised from NULL in
@@ -81,6 +81,36 @@ the Verilog models in iverilog. It takes about 250 s per corner for 11 gates
 Each check is shown to fail on a damaged copy (`tests/damage/`), including
 the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and
 th33's hold path opened (the proof fails).
+
+## Liberty (`make liberty`, `make libviews`, `make libtest`) -- work in progress
+
+Not yet part of `make test` and no committed `lib/*.lib` yet: a full run of
+every cell at both corners took far longer than the 20 minutes on 2 cores
+that issue 4 asks (th12_1 at tt alone ran over 9 minutes on a loaded
+machine). `make libtest` runs the Liberty checks below on their own.
+
+
+`char/liberty.tcl` characterizes one cell at one corner (tt 25 C 1.80 V, ss
+100 C 1.60 V) from its R+C extracted netlist in ONE ngspice session (models
+loaded once; a control loop of small transients, one per table point, one
+cell instance per input: 13x faster than all points as parallel instances in
+one deck), through procedures of the one bench harness `char/bench.tcl`.
+Tables are 7x7 on the kit's own indices for hd cells of the same drive
+(or2_1 / or2_2): cell_rise/fall, rise/fall_transition, output internal_power;
+input pin capacitance (rise, fall) and input internal_power; leakage_power per
+held state (inputs and Y). Each arc starts from a state derived from the
+cell's `function`: A↑ with the smallest set of other inputs high that leaves
+Y = 0 held but sets it with A; A↓ with A the last input high (Y = 1 held).
+Every walk is checked against the NCL model step by step before a number is
+kept. The state is written as the kit writes dlclkp: an internal node `IQ`
+and a statetable (H on the set function, L on NULL, N otherwise); TH12/TH13
+have a plain `function`. Each cell has its own footprint.
+
+Checks (`make libtest`): `lib-liberty-same-*` (the regenerated library equals `lib/` byte for
+byte), `lib-sta-*` (OpenSTA reads it without a warning and lists every
+arc), per cell `lib-interp-*` (the first input's arc re-simulated at a slew
+and load between grid points, within 10 % of the bilinear interpolation),
+and the damage test `liberty_delay_halved`.
 
 ## Cells
 
