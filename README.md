@@ -75,8 +75,8 @@ gate, extracted with R and C, walked in one ngspice session per corner (tt
 25 C 1.80 V, ss 100 C 1.60 V) through every input subset raised from NULL in
 two orders and lowered back, a 4 uA disturb pushing each gate's state node
 against its held value mid-step, compared step by step with the same walk of
-the Verilog models in iverilog. It takes about 250 s per corner for 11 gates
-(8-core machine, both corners in parallel).
+the Verilog models in iverilog. It takes about 320 s per corner for 14 gates
+(2 cores, both corners in parallel; there `make test`, 146 checks, took 28 min).
 
 Each check is shown to fail on a damaged copy (`tests/damage/`), including
 the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and
