@@ -12,9 +12,6 @@ SHELL      := /bin/bash
 .SECONDEXPANSION:
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
-# one thread per ngspice: make -j runs one job per core, and ngspice's
-# OpenMP threads spin against the other jobs
-export OMP_NUM_THREADS := 1
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE      := tools/stage
@@ -185,7 +182,7 @@ $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(
 LIBRES    := $(R)/functions.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
 checks: $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
 
-NPROC     := $(shell env -u OMP_NUM_THREADS nproc)
+NPROC     := $(shell nproc)
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \

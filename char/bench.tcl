@@ -50,7 +50,10 @@ proc bench::header {corner} {
     set s "* ever-hold bench, corner $corner\n"
     append s ".lib \"$models\" [dict get $c lib]\n"
     append s ".temp [dict get $c temp]\n"
-    append s ".option reltol=1e-3 savecurrents=0\n"
+    # one thread: ngspice sets its OpenMP threads itself (OMP_NUM_THREADS is
+    # ignored), and under make -j the second thread spins on the core of
+    # another job (measured: every ngspice at half speed)
+    append s ".option reltol=1e-3 savecurrents=0 num_threads=1\n"
     append s "VDD vdd 0 [dict get $c vdd]\n"
     return $s
 }

@@ -13,8 +13,10 @@
 # fixed (%.6f in ns, pF, pJ, nW): the merged files are compared byte for
 # byte with the committed ones.
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here bench.tcl]
+# (a variable of its own: check.tcl and verilog.tcl source this file and keep
+# their own $here)
+set _liberty_here [file dirname [file normalize [info script]]]
+source [file join $_liberty_here bench.tcl]
 
 namespace eval lib {
     variable corners {
