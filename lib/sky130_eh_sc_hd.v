@@ -28,11 +28,12 @@ module sky130_eh_sc_hd__th12_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th12_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.192, 0.256);
+        (B => Y) = (0.184, 0.236);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -63,11 +64,12 @@ module sky130_eh_sc_hd__th12_2 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th12_2 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.182, 0.286);
+        (B => Y) = (0.174, 0.266);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -99,12 +101,13 @@ module sky130_eh_sc_hd__th13_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th13_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
+        (A => Y) = (0.206, 0.371);
+        (B => Y) = (0.202, 0.352);
+        (C => Y) = (0.192, 0.312);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -135,11 +138,12 @@ module sky130_eh_sc_hd__th22_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th22_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.292, 0.307);
+        (B => Y) = (0.296, 0.323);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -170,11 +174,12 @@ module sky130_eh_sc_hd__th22_2 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th22_2 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.263, 0.317);
+        (B => Y) = (0.267, 0.334);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -206,12 +211,13 @@ module sky130_eh_sc_hd__th23_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th23_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
+        (A => Y) = (0.671, 1.149);
+        (B => Y) = (0.646, 1.175);
+        (C => Y) = (0.603, 1.168);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -243,12 +249,13 @@ module sky130_eh_sc_hd__th23w2_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th23w2_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
+        (A => Y) = (0.496, 1.029);
+        (B => Y) = (0.575, 1.097);
+        (C => Y) = (0.585, 1.066);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -281,13 +288,14 @@ module sky130_eh_sc_hd__th24comp_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th24comp_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
-        (D => Y) = (0.0, 0.0);
+        (A => Y) = (0.672, 1.475);
+        (B => Y) = (0.692, 1.579);
+        (C => Y) = (0.670, 1.510);
+        (D => Y) = (0.681, 1.545);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -319,12 +327,13 @@ module sky130_eh_sc_hd__th33_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th33_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
+        (A => Y) = (0.607, 0.920);
+        (B => Y) = (0.604, 0.953);
+        (C => Y) = (0.603, 0.959);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -356,12 +365,13 @@ module sky130_eh_sc_hd__th33w2_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th33w2_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
+        (A => Y) = (0.555, 0.968);
+        (B => Y) = (0.553, 0.991);
+        (C => Y) = (0.562, 1.007);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -394,13 +404,14 @@ module sky130_eh_sc_hd__th34w2_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th34w2_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
-        (D => Y) = (0.0, 0.0);
+        (A => Y) = (0.691, 1.504);
+        (B => Y) = (0.688, 1.572);
+        (C => Y) = (0.695, 1.584);
+        (D => Y) = (0.692, 1.588);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -433,13 +444,14 @@ module sky130_eh_sc_hd__th44_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th44_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
-        (D => Y) = (0.0, 0.0);
+        (A => Y) = (0.792, 1.300);
+        (B => Y) = (0.793, 1.356);
+        (C => Y) = (0.794, 1.376);
+        (D => Y) = (0.797, 1.387);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -472,13 +484,14 @@ module sky130_eh_sc_hd__th54w22_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__th54w22_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
-        (D => Y) = (0.0, 0.0);
+        (A => Y) = (0.733, 1.372);
+        (B => Y) = (0.729, 1.410);
+        (C => Y) = (0.733, 1.440);
+        (D => Y) = (0.747, 1.454);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -511,13 +524,14 @@ module sky130_eh_sc_hd__thand0_1 (
     end
     /* verilator lint_on LATCH */
     assign Y = q;
-    // PLACEHOLDER delays (0 ns): sky130_eh_sc_hd__thand0_1 is not in the tt Liberty yet
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
-        (C => Y) = (0.0, 0.0);
-        (D => Y) = (0.0, 0.0);
+        (A => Y) = (0.651, 1.558);
+        (B => Y) = (0.651, 1.573);
+        (C => Y) = (0.702, 1.566);
+        (D => Y) = (0.678, 1.456);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -84,10 +84,11 @@ th33's hold path opened (the proof fails).
 
 ## Liberty (`make liberty`, `make libviews`, `make libtest`) -- work in progress
 
-Not yet part of `make test` and no committed `lib/*.lib` yet: a full run of
-every cell at both corners took far longer than the 20 minutes on 2 cores
-that issue 4 asks (th12_1 at tt alone ran over 9 minutes on a loaded
-machine). `make libtest` runs the Liberty checks below on their own.
+The libraries of all 14 cells are committed (`lib/*.lib`, from one
+`make liberty` run, 848 s on 6 cores, 2120 s + 2077 s of job time for tt and
+ss) and the Verilog specify delays come from the tt one. Not yet part of
+`make test`: that job time is about 35 minutes on 2 cores, over the 20 that
+issue 4 allows, and CI would re-characterize. `make libtest` runs the Liberty checks below on their own.
 
 
 `char/liberty.tcl` characterizes one cell at one corner (tt 25 C 1.80 V, ss
