@@ -352,7 +352,14 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 set nm [file rootname [file rootname [file tail $f]]]
                 lappend grids [bench::kitgrid [lib::drive $nm]]
             }
-            lib::write $out "[lib::header $corner $grids]\n$body\}\n"
+            # the library nests two spaces a level (the cell groups are
+            # written with four): the committed files stay small
+            set text {}
+            foreach l [split "[lib::header $corner $grids]\n$body\}" \n] {
+                regexp {^( *)(.*)$} $l -> sp rest
+                lappend text "[string repeat { } [expr {[string length $sp] / 2}]]$rest"
+            }
+            lib::write $out "[join $text \n]\n"
             # summary: per cell the job time and the delay span of its arcs
             puts [format "%-28s %-3s %5s %9s %9s %9s %10s" cell crn arcs "job s" "dly min" "dly max" "leak nW"]
             set tot 0
