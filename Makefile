@@ -1,15 +1,16 @@
 # ever-hold -- SKY130 NCL threshold-gate standard cells.
 #
-#   make          build every cell: layout (.mag .gds), LEF, merged LEF and GDS
-#   make test     every check of every cell, the damage tests and bad-input
-#                 cases; ends with "N passed, N failed"
-#   make views    copy the regenerated LEF views over the committed ones
+#   make          build every cell: layout (.mag .gds), LEF, merged LEF, GDS,
+#                 Verilog and the Liberty of both corners
+#   make test     every check of every cell and of the library views, the
+#                 damage tests and bad-input cases; ends with "N passed, N failed"
+#   make views    copy the regenerated LEF and Verilog over the committed ones
+#   make libviews copy the regenerated Liberty over the committed ones
 #
 # One graph: each cell's file under cells/<cell>/<cell>.tcl is the single
 # source of its layout; everything else is derived under build/.
 
 SHELL      := /bin/bash
-.SECONDEXPANSION:
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -29,7 +30,7 @@ CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
 
 .PHONY: all views test checks clean cases damage report
 
-all: $(B)/$(LIB).lef $(B)/$(LIB).gds $(B)/$(LIB).v
+all: $(B)/$(LIB).lef $(B)/$(LIB).gds $(B)/$(LIB).v liberty
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
 
 # ---- per cell --------------------------------------------------------------
@@ -154,15 +155,25 @@ $(B)/$(LIB).v: $(wildcard lib/$(LIBNAME_tt).lib) char/liberty.tcl
 # the damage test edits a copy of the merged tt library
 $(R)/damage.liberty_delay_halved.res: $(B)/$(LIBNAME_tt).lib
 
-# NOT YET IN 'make test': characterizing every cell at both corners took far
-# longer than the issue's 20 minutes on 2 cores (see the issue's notes), so
-# the Liberty checks run on their own until it does.
+# The tables' time-step settings against a 10x tighter run (char/README.md):
+# a cell with plain static stages and the slowest-edged one, at tt
+CONVCELLS  := $(filter %__th22_1 %__th44_1,$(LIBCELLS))
+define CONVERGE_RULES
+$(R)/$(1).lib-converge-tt.res: $(B)/$(1)/$(1).rc.spice verify/check.tcl $(CHARSRC)
+	@$(STAGE) "lib-converge-tt $(1)" $(B)/$(1)/lib_converge_tt.log env OMP_NUM_THREADS=1 tclsh verify/check.tcl lib-converge $$@ \
+	    cell=$(1) corner=tt tol=0.03 spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).rc.spice dir=$(B)/$(1)/converge_tt
+endef
+$(foreach c,$(CONVCELLS),$(eval $(call CONVERGE_RULES,$(c))))
+# the convergence damage case runs ngspice on th22_1's extracted netlist
+$(R)/damage.lib_converge_chgtol.res: $(B)/sky130_eh_sc_hd__th22_1/sky130_eh_sc_hd__th22_1.rc.spice
+
+# every Liberty check (also in 'make test'; 'make libtest' runs them alone)
 LIBTESTRES := $(LIBERTYRES) $(foreach c,$(LIBCELLS),$(foreach k,$(LIBCHECKS),$(R)/$(c).$(k).res)) \
-              $(R)/damage.liberty_delay_halved.res
+              $(foreach c,$(CONVCELLS),$(R)/$(c).lib-converge-tt.res)
 .PHONY: libtest
 libtest:
-	@$(MAKE) --no-print-directory -k -j$(NPROC) $(LIBTESTRES); \
-	 tclsh tests/summary.tcl $(R) $(LIBTESTRES)
+	@$(MAKE) --no-print-directory -k -j$(NPROC) $(LIBTESTRES) $(R)/damage.liberty_delay_halved.res $(R)/damage.lib_converge_chgtol.res; \
+	 tclsh tests/summary.tcl $(R) $(LIBTESTRES) $(R)/damage.liberty_delay_halved.res $(R)/damage.lib_converge_chgtol.res
 
 # ---- tests -----------------------------------------------------------------
 CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
@@ -173,20 +184,20 @@ DAMAGERES := $(foreach k,$(DAMAGES),$(R)/damage.$(k).res)
 
 $(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*.tcl)
 	@$(STAGE) "case $*" $(B)/case_$*.log tests/case.sh $* $@
-$(R)/damage.%.res: tests/damage.sh all $$(wildcard tests/damage/$$*.sh tests/damage_liberty/$$*.sh)
+$(R)/damage.%.res: tests/damage.sh all tests/damage/%.sh
 	@$(STAGE) "damage $*" $(B)/damage_$*.log tests/damage.sh $* $@
 
 $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 	@$(STAGE) "functions vs the gate table" $(B)/functions.log tclsh tests/functions.tcl $@ tests/cases/ncl_gates.txt $(filter cells/%,$^)
 
 LIBRES    := $(R)/functions.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
-checks: $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
+checks: $(CELLRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 NPROC     := $(shell nproc)
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
-	 tclsh tests/summary.tcl $(R) $(CELLRES) $(LIBRES) $(CASERES) $(DAMAGERES)
+	 tclsh tests/summary.tcl $(R) $(CELLRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 report: 
 	@tclsh tools/report.tcl reports/cells.md $(R) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) > /dev/null

@@ -26,6 +26,7 @@ namespace eval bench {
     # A held node stays put (the weakest keeper, L 4 um at ss, gives more than
     # 4 uA); a node left floating (a cut hold path) flips and the output is
     # wrong at the end of the step.
+    variable reltol 1e-3     ;# ngspice's default, written out
     variable dist   4e-6
     variable distw  2.4e-9
 }
@@ -53,7 +54,7 @@ proc bench::header {corner} {
     # one thread: ngspice sets its OpenMP threads itself (OMP_NUM_THREADS is
     # ignored), and under make -j the second thread spins on the core of
     # another job (measured: every ngspice at half speed)
-    append s ".option reltol=1e-3 savecurrents=0 num_threads=1\n"
+    append s ".option reltol=$bench::reltol savecurrents=0 num_threads=1\n"
     append s "VDD vdd 0 [dict get $c vdd]\n"
     return $s
 }
@@ -243,18 +244,17 @@ namespace eval bench {
                          sky130_fd_sc_hd__tt_025C_1v80.lib]
     # indices of the kit's 7 slews and 7 loads that the tables keep
     variable gridpick {0 1 2 3 4 5 6}
-    # grid points (slew x load) simulated in parallel per transient
-    variable batch 1
-    # transient print step (= largest time step) is the step period / stepdiv
-    variable stepdiv 50
+    # transient print step (= largest time step): the step period / stepdiv
+    variable stepdiv 10
     # integration method of the characterization transients (trap rings on
     # supply currents once the steps grow: leakage read 1000x off)
     variable method gear
-    # forced time points per expected output transition in an event window
-    variable ptsper 12
-    # ... but no closer than the input ramp / rampdiv
-    variable rampdiv 150
-    variable topts {}
+    # charge tolerance of the time-step control: ngspice's default (1e-14 C)
+    # is above the whole charge of a cell's internal node (a few fF x 1.8 V),
+    # so the step control ignored those nodes and gear stepped through the
+    # output edges (20-80 % times 10-15 % long). 1e-17 C puts the step
+    # control on them; against a run 10x tighter, see char/README.md.
+    variable chgtol 1e-17
     # a leakage state is held this long before its supply current is read
     # (long enough for stacked internal nodes to reach their DC value)
     variable leakhold 1e-3
@@ -396,13 +396,55 @@ proc bench::period {ramp load} {
     return [expr {4e-9 + 2.0 * $ramp + 60e3 * $load}]
 }
 
+# The measurements of one run (instance k: the arcs of input k)
+proc bench::measlines {spec plan run vdd} {
+    dict with run {}
+    set ins [ncl::inputs $spec]
+    set h [format %.4f [expr {0.5 * $vdd}]]
+    set lo [format %.4f [expr {0.2 * $vdd}]]
+    set hi [format %.4f [expr {0.8 * $vdd}]]
+    set t {}
+    for {set q 0} {$q <= 9} {incr q} {lappend t [format %.6e [expr {$q * $per}]]}
+    set e [format %.6e [expr {0.02 * $per}]]
+    set cmd ""
+    for {set k 0} {$k < [llength $ins]} {incr k} {
+        set p [lindex $ins $k]
+        set m r${r}x$k
+        foreach {ev edge a z} [list r RISE 2 3 f FALL 4 5] {
+            set ta [lindex $t $a]
+            set tz [lindex $t $z]
+            append cmd "meas tran ${m}d$ev TRIG v($p$k) VAL=$h $edge=1 TD=$ta TARG v(Y$k) VAL=$h $edge=1 TD=$ta\n"
+            if {$edge eq "RISE"} {
+                append cmd "meas tran ${m}t$ev TRIG v(Y$k) VAL=$lo RISE=1 TD=$ta TARG v(Y$k) VAL=$hi RISE=1 TD=$ta\n"
+            } else {
+                append cmd "meas tran ${m}t$ev TRIG v(Y$k) VAL=$hi FALL=1 TD=$ta TARG v(Y$k) VAL=$lo FALL=1 TD=$ta\n"
+            }
+        }
+        # the state before and after every step (preconditioning, hold);
+        # the charge meters at the step boundaries
+        foreach q [expr {$full ? {2 3 4 5 7 8 9} : {2 3 4 5}}] {
+            append cmd "meas tran ${m}y$q FIND v(Y$k) AT=[format %.6e [expr {$q * $per - $e}]]\n"
+            append cmd "meas tran ${m}s$q FIND v(qs$k) AT=[lindex $t $q]\n"
+            append cmd "meas tran ${m}i$q FIND v(qi$k) AT=[lindex $t $q]\n"
+        }
+        if {$full && [llength [dict get [lindex $plan $k] nonsw]]} {
+            append cmd "meas tran ${m}ymax MAX v(Y$k) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
+            append cmd "meas tran ${m}ymin MIN v(Y$k) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
+        }
+    }
+    return $cmd
+}
+
 # One job: every arc of one cell at one corner, at every grid point.
 # grid: {slews loads}. Returns a dict:
 #   arc,<pin>,<slewidx>,<loadidx> -> {dr tr df tf er ef cr cf}
 #   nonsw,<pin>,<slewidx> -> {er ef}    leak,<i> -> {high y watts}
+# ONE ngspice session (models loaded once): a control loop of transients,
+# one per grid point, nin instances each (instance k: the arcs of input k).
 proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
-    variable batch
     variable leakhold
+    variable stepdiv
+    variable chgtol
     file mkdir $dir
     lassign $grid slews loads
     set c [bench::corner $corner]
@@ -410,205 +452,97 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
     set ins [ncl::inputs $spec]
     set plan [bench::arcplan $spec]
     set nin [llength $ins]
-    # grid points in order, grouped 'batch' per transient
-    set points {}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {lappend points [list $i $j]}
-    }
-    set nb [expr {min($batch, [llength $points])}]
-    # the circuit: nb x nin instances, each with its own supply, load, inputs
     set s [bench::header $corner]
     append s ".include \"$netlist\"\n"
-    append s ".option method=$bench::method $bench::topts\n"
-    for {set b 0} {$b < $nb} {incr b} {
-        for {set k 0} {$k < $nin} {incr k} {
-            set x ${b}_$k
-            set conn {}
-            foreach p [bench::ports $spec] {
-                switch $p {
-                    VGND - VNB {lappend conn 0}
-                    VPB - VPWR {lappend conn vdd$x}
-                    default {lappend conn ${p}$x}
-                }
-            }
-            append s "VDD$x vdd$x 0 $vdd\n"
-            append s "X$x [join $conn { }] $name\n"
-            append s "CL$x Y$x 0 1f\n"
-            foreach p $ins {append s "V$p$x $p$x 0 PWL(0 0 1 0)\n"}
-        }
-    }
-    # a source of breakpoints only: forces time points every 'dt' over the
-    # event windows (gear takes long steps through an output edge during a
-    # slow input ramp, and the 20-80 % crossings are interpolated)
-    # (ngspice's alter takes some 1000 words: the points go to several sources)
-    set nbp 1
-    set head $s
-    set s ".control\nset noaskquit\n"
-    # keep only the vectors the measurements read
+    append s ".option method=$bench::method chgtol=$chgtol\n"
     set sv {}
-    for {set b 0} {$b < $nb} {incr b} {
-        for {set k 0} {$k < $nin} {incr k} {
-            lappend sv v(Y${b}_$k) i(VDD${b}_$k)
-            foreach p $ins {lappend sv v($p${b}_$k) i(V$p${b}_$k)}
+    for {set k 0} {$k < $nin} {incr k} {
+        set conn {}
+        foreach p [bench::ports $spec] {
+            switch $p {
+                VGND - VNB {lappend conn 0}
+                VPB - VPWR {lappend conn vdd$k}
+                default {lappend conn ${p}$k}
+            }
         }
+        append s "VDD$k vdd$k 0 $vdd\n"
+        append s "X$k [join $conn { }] $name\n"
+        append s "CL$k Y$k 0 1f\n"
+        foreach p $ins {append s "V$p$k $p$k 0 PWL(0 0 1 0)\n"}
+        # charge meters: the supply's and the measured input's current
+        # integrated on 1 pF by the solver itself (v = q / 1 pF; the same
+        # integration as every device charge, where sampling the currents
+        # and summing them afterwards misread small charges by 5-10 %)
+        set pk [lindex $ins $k]
+        append s "FQS$k 0 qs$k VDD$k 1\nCQS$k qs$k 0 1p\nRQS$k qs$k 0 1e9\n"
+        append s "FQI$k 0 qi$k V$pk$k 1\nCQI$k qi$k 0 1p\nRQI$k qi$k 0 1e9\n"
+        # keep only the vectors the measurements read
+        lappend sv v(Y$k) i(VDD$k) v(qs$k) v(qi$k)
+        foreach p $ins {lappend sv v($p$k)}
     }
-    append s "save [join $sv { }]\n"
-    set h [format %.4f [expr {0.5 * $vdd}]]
-    set lo [format %.4f [expr {0.2 * $vdd}]]
-    set hi [format %.4f [expr {0.8 * $vdd}]]
+    append s ".control\nset noaskquit\nsave [join $sv { }]\n"
     set runs {}
     set r 0
-    for {set at 0} {$at < [llength $points]} {incr at $nb} {
-        set grp [lrange $points $at [expr {$at + $nb - 1}]]
-        set per 0
-        set dt 1
-        set win 0
-        foreach pt $grp {
-            lassign $pt i j
-            set ramp [expr {[lindex $slews $i] / 0.6}]
-            set per [expr {max($per, [bench::period $ramp [lindex $loads $j]])}]
-            # expected output 20-80 % time (low side) sets the point spacing
-            set tout [expr {60e-12 + 10e3 * [lindex $loads $j]}]
-            set dt [expr {min($dt, max($tout / $bench::ptsper, $ramp / $bench::rampdiv))}]
-            set win [expr {max($win, $ramp + 0.3e-9 + 3 * $tout)}]
-        }
-        set wins [lrepeat [expr {int(ceil($win / $dt)) + 1}] x]
-        set b 0
-        foreach pt $grp {
-            lassign $pt i j
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
             set ramp [expr {[lindex $slews $i] / 0.6}]
             set load [lindex $loads $j]
+            set per [bench::period $ramp $load]
+            # the no-switch steps 5-9 (input internal power) are measured at
+            # the smallest load only: other runs stop after the reset arc
+            set full [expr {$j == 0}]
+            set run [dict create r $r i $i j $j load $load per $per full $full]
             for {set k 0} {$k < $nin} {incr k} {
-                set x ${b}_$k
-                set arc [lindex $plan $k]
-                append s "alter CL$x = [format %.6e $load]\n"
-                dict for {q l} [bench::arcsteps $spec $arc] {
-                    append s "alter @V$q$x\[pwl\] = [bench::pwlvec $l $per $ramp $vdd]\n"
+                append s "alter CL$k = [format %.6e $load]\n"
+                dict for {q l} [bench::arcsteps $spec [lindex $plan $k]] {
+                    append s "alter @V$q$k\[pwl\] = [bench::pwlvec $l $per $ramp $vdd]\n"
                 }
             }
-            incr b
+            append s "tran [format %.4e [expr {$per / $stepdiv}]] [format %.6e [expr {(($full ? 9 : 5) + 0.05) * $per}]]\n"
+            append s [bench::measlines $spec $plan $run $vdd]
+            append s "echo \"PROGRESS $r\"\ndestroy all\n"
+            lappend runs $run
+            incr r
         }
-        set bp {}
-        foreach q {2 4} {
-            set t0 [expr {$q * $per}]
-            for {set w 0} {$w < [llength $wins]} {incr w} {
-                lappend bp [format %.6e [expr {$t0 + $w * $dt}]] [expr {$w % 2}]
-            }
-        }
-        set chunks {}
-        for {set w 0} {$w < [llength $bp]} {incr w 600} {
-            lappend chunks [lrange $bp $w [expr {$w + 599}]]
-        }
-        set nbp [expr {max($nbp, [llength $chunks])}]
-        set w 0
-        foreach ck $chunks {
-            append s "alter @VBP$w\[pwl\] = \[ [join $ck { }] \]\n"
-            incr w
-        }
-        append s "@@BPRESET $w\n"
-        append s "tran [format %.4e [expr {$per / $bench::stepdiv}]] [format %.6e [expr {9 * $per}]]\n"
-        set b 0
-        foreach pt $grp {
-            lassign $pt i j
-            for {set k 0} {$k < $nin} {incr k} {
-                set x ${b}_$k
-                set p [lindex $ins $k]
-                set m r${r}x$x
-                set t {}
-                for {set q 0} {$q <= 9} {incr q} {lappend t [format %.6e [expr {$q * $per}]]}
-                set e [format %.6e [expr {0.02 * $per}]]
-                foreach {ev edge a z} [list r RISE 2 3 f FALL 4 5] {
-                    set ta [lindex $t $a]
-                    set tz [lindex $t $z]
-                    append s "meas tran ${m}d$ev TRIG v($p$x) VAL=$h $edge=1 TD=$ta TARG v(Y$x) VAL=$h $edge=1 TD=$ta\n"
-                    if {$edge eq "RISE"} {
-                        append s "meas tran ${m}t$ev TRIG v(Y$x) VAL=$lo RISE=1 TD=$ta TARG v(Y$x) VAL=$hi RISE=1 TD=$ta\n"
-                    } else {
-                        append s "meas tran ${m}t$ev TRIG v(Y$x) VAL=$hi FALL=1 TD=$ta TARG v(Y$x) VAL=$lo FALL=1 TD=$ta\n"
-                    }
-                    append s "meas tran ${m}q$ev INTEG i(VDD$x) FROM=$ta TO=$tz\n"
-                    append s "meas tran ${m}c$ev INTEG i(V$p$x) FROM=$ta TO=$tz\n"
-                }
-                # the state before and after every step (preconditioning, hold)
-                foreach q {2 3 4 5 7 8 9} {
-                    append s "meas tran ${m}y$q FIND v(Y$x) AT=[format %.6e [expr {$q * $per - $e}]]\n"
-                }
-                if {[llength [dict get [lindex $plan $k] nonsw]]} {
-                    foreach {ev a z} {r 7 8 f 8 9} {
-                        append s "meas tran ${m}n$ev INTEG i(VDD$x) FROM=[lindex $t $a] TO=[lindex $t $z]\n"
-                    }
-                    append s "meas tran ${m}ymax MAX v(Y$x) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
-                    append s "meas tran ${m}ymin MIN v(Y$x) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
-                }
-            }
-            incr b
-        }
-        append s "echo \"PROGRESS $r\"\ndestroy all\n"
-        lappend runs [list $r $grp $per]
-        incr r
     }
-    # leakage: every state, held leakhold, reached from NULL with 50 ps edges;
-    # the states are spread over the instances, one state per instance per run
+    # leakage: every state, held leakhold, reached from NULL with 50 ps
+    # edges; the states spread over the instances, one per instance per run
     set states [expr {$leak ? [bench::leakstates $spec] : {}}]
-    set ninst [expr {$nb * $nin}]
     set lper 2e-9
     set lr 0
-    for {set at 0} {$at < [llength $states]} {incr at $ninst} {
-        set grp [lrange $states $at [expr {$at + $ninst - 1}]]
-        set u 0
-        for {set b 0} {$b < $nb} {incr b} {
-            for {set k 0} {$k < $nin} {incr k} {
-                set x ${b}_$k
-                set st [lindex $grp $u]
-                if {$st eq ""} {set st {{} 0}}
-                lassign $st high y
-                # y = 1: raise high + a set term, then lower the term's extra pins
-                set term {}
-                if {$y} {
-                    set best 99
-                    foreach tm [ncl::minterms $spec] {
-                        set extra [llength [lmap q $tm {if {$q in $high} continue; set q}]]
-                        if {$extra < $best} {set best $extra; set term $tm}
-                    }
+    for {set at 0} {$at < [llength $states]} {incr at $nin} {
+        set grp [lrange $states $at [expr {$at + $nin - 1}]]
+        for {set k 0} {$k < $nin} {incr k} {
+            set st [lindex $grp $k]
+            if {$st eq ""} {set st {{} 0}}
+            lassign $st high y
+            # y = 1: raise high + a set term, then lower the term's extra pins
+            set term {}
+            if {$y} {
+                set best 99
+                foreach tm [ncl::minterms $spec] {
+                    set extra [llength [lmap q $tm {if {$q in $high} continue; set q}]]
+                    if {$extra < $best} {set best $extra; set term $tm}
                 }
-                append s "alter CL$x = 1e-15\n"
-                foreach q $ins {
-                    set l {}
-                    if {$q in $high || $q in $term} {lappend l {1 1}}
-                    if {$q in $term && $q ni $high} {lappend l {2 0}}
-                    append s "alter @V$q$x\[pwl\] = [bench::pwlvec $l $lper 50e-12 $vdd]\n"
-                }
-                incr u
+            }
+            append s "alter CL$k = 1e-15\n"
+            foreach q $ins {
+                set l {}
+                if {$q in $high || $q in $term} {lappend l {1 1}}
+                if {$q in $term && $q ni $high} {lappend l {2 0}}
+                append s "alter @V$q$k\[pwl\] = [bench::pwlvec $l $lper 50e-12 $vdd]\n"
             }
         }
-        append s "tran [format %.4e [expr {$lper / 20}]] [format %.6e [expr {3 * $lper + $leakhold}]] 0 [format %.4e [expr {$leakhold / 50}]]\n"
-        set u 0
-        for {set b 0} {$b < $nb} {incr b} {
-            for {set k 0} {$k < $nin} {incr k} {
-                set x ${b}_$k
-                if {$u < [llength $grp]} {
-                    set tz [format %.6e [expr {3 * $lper + $leakhold}]]
-                    append s "meas tran k${lr}x${x}i FIND i(VDD$x) AT=$tz\n"
-                    append s "meas tran k${lr}x${x}y FIND v(Y$x) AT=$tz\n"
-                }
-                incr u
-            }
+        set tz [format %.6e [expr {3 * $lper + $leakhold}]]
+        append s "tran [format %.4e [expr {$lper / 20}]] $tz 0 [format %.4e [expr {$leakhold / 50}]]\n"
+        for {set k 0} {$k < [llength $grp]} {incr k} {
+            append s "meas tran k${lr}x${k}i FIND i(VDD$k) AT=$tz\n"
+            append s "meas tran k${lr}x${k}y FIND v(Y$k) AT=$tz\n"
         }
         append s "echo \"PROGRESS leak$lr\"\ndestroy all\n"
         incr lr
     }
     append s "quit\n.endc\n.end\n"
-    # the breakpoint sources, and the reset of those a run leaves unused
-    for {set w 0} {$w < $nbp} {incr w} {append head "VBP$w bp$w 0 PWL(0 0 1 0)\nRBP$w bp$w 0 1k\n"}
-    set out ""
-    foreach line [split [string trimright $s \n] \n] {
-        if {[regexp {^@@BPRESET (\d+)$} $line -> from]} {
-            for {set w $from} {$w < $nbp} {incr w} {append out "alter @VBP$w\[pwl\] = \[ 0 0 1 0 \]\n"}
-        } else {
-            append out $line \n
-        }
-    }
-    set s $head$out
     set deck [file join $dir char_$corner.sp]
     set fh [open $deck w]
     puts -nonewline $fh $s
@@ -619,21 +553,16 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
     set lf [open $log w]
     set pipe [open |[list stdbuf -oL ngspice -b $deck < /dev/null 2>@1] r]
     set text ""
-    set done 0
     set nruns [llength $runs]
     while {[gets $pipe line] >= 0} {
         puts $lf $line
         append text $line \n
-        if {[regexp {^PROGRESS (\S+)} $line -> w]} {
+        if {$progress ne "" && [regexp {^PROGRESS (\S+)} $line -> w]} {
             if {[string is integer $w]} {
-                incr done
-                set pts {}
-                foreach pt [lindex $runs $w 1] {
-                    lassign $pt i j
-                    lappend pts [format "slew %.4fns load %.5fpF" [expr {[lindex $slews $i] * 1e9}] [expr {[lindex $loads $j] * 1e12}]]
-                }
+                set run [lindex $runs $w]
+                set pt [format "slew %.4fns load %.5fpF" [expr {[lindex $slews [dict get $run i]] * 1e9}] [expr {[dict get $run load] * 1e12}]]
                 set arcs [join [lmap a $ins {string cat $a "^ " $a v}] " "]
-                puts "$progress point $done/$nruns [join $pts {, }] arcs $arcs"
+                puts "$progress point [expr {$w + 1}]/$nruns $pt arcs $arcs"
             } else {
                 puts "$progress leakage run $w done"
             }
@@ -646,7 +575,7 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
     foreach {- k v} [regexp -all -inline -line {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $text] {
         dict set res $k $v
     }
-    return [bench::charcollect $res $runs $plan $spec $grid $vdd $states $ninst $nb]
+    return [bench::charcollect $res $runs $plan $spec $grid $vdd $states $nin]
 }
 
 proc bench::need {res key} {
@@ -654,70 +583,63 @@ proc bench::need {res key} {
     return [dict get $res $key]
 }
 
-proc bench::charcollect {res runs plan spec grid vdd states ninst nb} {
+proc bench::charcollect {res runs plan spec grid vdd states nin} {
     lassign $grid slews loads
     set ins [ncl::inputs $spec]
-    set nin [llength $ins]
     set out {}
     set bad {}
     foreach run $runs {
-        lassign $run r grp per
-        set b 0
-        foreach pt $grp {
-            lassign $pt i j
-            set load [lindex $loads $j]
-            for {set k 0} {$k < $nin} {incr k} {
-                set x ${b}_$k
-                set m r${r}x$x
-                set p [lindex $ins $k]
-                set arc [lindex $plan $k]
-                # the walk must have done what the plan says
-                set want {2 0 3 1 4 1 5 0}
-                if {[llength [dict get $arc nonsw]]} {
-                    set y [lindex [dict get $arc nonsw] 2]
-                    lappend want 7 $y 8 $y 9 $y
-                }
-                foreach {q w} $want {
-                    set v [bench::need $res ${m}y$q]
-                    if {[bench::logic $v $vdd] ne $w} {
-                        lappend bad "$p point $i,$j: Y=[format %.3f $v] after step $q, expected $w"
-                    }
-                }
-                set dr [bench::need $res ${m}dr]
-                set tr [bench::need $res ${m}tr]
-                set df [bench::need $res ${m}df]
-                set tf [bench::need $res ${m}tf]
-                set er [expr {-$vdd * [bench::need $res ${m}qr] - $load * $vdd * $vdd}]
-                set ef [expr {-$vdd * [bench::need $res ${m}qf]}]
-                set cr [expr {-[bench::need $res ${m}cr] / $vdd}]
-                set cf [expr {[bench::need $res ${m}cf] / $vdd}]
-                dict set out arc,$p,$i,$j [list $dr $tr $df $tf $er $ef $cr $cf]
-                if {[llength [dict get $arc nonsw]]} {
-                    set y [lindex [dict get $arc nonsw] 2]
-                    set ymax [bench::need $res ${m}ymax]
-                    set ymin [bench::need $res ${m}ymin]
-                    if {$y && $ymin < 0.9 * $vdd || !$y && $ymax > 0.1 * $vdd} {
-                        lappend bad "$p point $i,$j: Y moved while $p toggled (min $ymin max $ymax)"
-                    }
-                    if {$j == 0} {
-                        set nr [expr {-$vdd * [bench::need $res ${m}nr]}]
-                        set nf [expr {-$vdd * [bench::need $res ${m}nf]}]
-                        dict set out nonsw,$p,$i [list $nr $nf]
-                    }
+        dict with run {}
+        for {set k 0} {$k < $nin} {incr k} {
+            set m r${r}x$k
+            set p [lindex $ins $k]
+            set arc [lindex $plan $k]
+            # the walk must have done what the plan says
+            set want {2 0 3 1 4 1 5 0}
+            if {$full && [llength [dict get $arc nonsw]]} {
+                set y [lindex [dict get $arc nonsw] 2]
+                lappend want 7 $y 8 $y 9 $y
+            }
+            foreach {q w} $want {
+                set v [bench::need $res ${m}y$q]
+                if {[bench::logic $v $vdd] ne $w} {
+                    lappend bad "$p point $i,$j: Y=[format %.3f $v] after step $q, expected $w"
                 }
             }
-            incr b
+            set dr [bench::need $res ${m}dr]
+            set tr [bench::need $res ${m}tr]
+            set df [bench::need $res ${m}df]
+            set tf [bench::need $res ${m}tf]
+            # charges over a step from the meters (1 pF): supply q, input c
+            foreach q {2 3 4 5} {
+                set sq($q) [expr {1e-12 * [bench::need $res ${m}s$q]}]
+                set iq($q) [expr {1e-12 * [bench::need $res ${m}i$q]}]
+            }
+            set er [expr {-$vdd * ($sq(3) - $sq(2)) - $load * $vdd * $vdd}]
+            set ef [expr {-$vdd * ($sq(5) - $sq(4))}]
+            set cr [expr {-($iq(3) - $iq(2)) / $vdd}]
+            set cf [expr {($iq(5) - $iq(4)) / $vdd}]
+            dict set out arc,$p,$i,$j [list $dr $tr $df $tf $er $ef $cr $cf]
+            if {$full && [llength [dict get $arc nonsw]]} {
+                set y [lindex [dict get $arc nonsw] 2]
+                set ymax [bench::need $res ${m}ymax]
+                set ymin [bench::need $res ${m}ymin]
+                if {$y && $ymin < 0.9 * $vdd || !$y && $ymax > 0.1 * $vdd} {
+                    lappend bad "$p point $i,$j: Y moved while $p toggled (min $ymin max $ymax)"
+                }
+                set nr [expr {-$vdd * 1e-12 * ([bench::need $res ${m}s8] - [bench::need $res ${m}s7])}]
+                set nf [expr {-$vdd * 1e-12 * ([bench::need $res ${m}s9] - [bench::need $res ${m}s8])}]
+                dict set out nonsw,$p,$i [list $nr $nf]
+            }
         }
     }
     # leakage
-    set lr 0
     set u 0
     foreach st $states {
-        set lr [expr {$u / $ninst}]
-        set w [expr {$u % $ninst}]
-        set x [expr {$w / $nin}]_[expr {$w % $nin}]
-        set i [bench::need $res k${lr}x${x}i]
-        set y [bench::need $res k${lr}x${x}y]
+        set lr [expr {$u / $nin}]
+        set k [expr {$u % $nin}]
+        set i [bench::need $res k${lr}x${k}i]
+        set y [bench::need $res k${lr}x${k}y]
         if {[bench::logic $y $vdd] ne [lindex $st 1]} {
             lappend bad "leakage state [lindex $st 0] y=[lindex $st 1]: Y=[format %.3f $y]"
         }

@@ -69,7 +69,7 @@ module sky130_eh_sc_hd__th12_2 (
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.182, 0.286);
-        (B => Y) = (0.174, 0.266);
+        (B => Y) = (0.174, 0.265);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -105,8 +105,8 @@ module sky130_eh_sc_hd__th13_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.206, 0.371);
-        (B => Y) = (0.202, 0.352);
+        (A => Y) = (0.206, 0.372);
+        (B => Y) = (0.202, 0.353);
         (C => Y) = (0.192, 0.312);
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -143,7 +143,7 @@ module sky130_eh_sc_hd__th22_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.292, 0.307);
-        (B => Y) = (0.296, 0.323);
+        (B => Y) = (0.296, 0.324);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -178,7 +178,7 @@ module sky130_eh_sc_hd__th22_2 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.263, 0.317);
+        (A => Y) = (0.263, 0.316);
         (B => Y) = (0.267, 0.334);
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -215,9 +215,9 @@ module sky130_eh_sc_hd__th23_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.671, 1.149);
-        (B => Y) = (0.646, 1.175);
-        (C => Y) = (0.603, 1.168);
+        (A => Y) = (0.671, 1.131);
+        (B => Y) = (0.646, 1.156);
+        (C => Y) = (0.602, 1.150);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -253,9 +253,9 @@ module sky130_eh_sc_hd__th23w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.496, 1.029);
-        (B => Y) = (0.575, 1.097);
-        (C => Y) = (0.585, 1.066);
+        (A => Y) = (0.497, 1.017);
+        (B => Y) = (0.575, 1.082);
+        (C => Y) = (0.586, 1.051);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -292,10 +292,10 @@ module sky130_eh_sc_hd__th24comp_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.672, 1.475);
-        (B => Y) = (0.692, 1.579);
-        (C => Y) = (0.670, 1.510);
-        (D => Y) = (0.681, 1.545);
+        (A => Y) = (0.672, 1.460);
+        (B => Y) = (0.691, 1.566);
+        (C => Y) = (0.670, 1.496);
+        (D => Y) = (0.681, 1.531);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -331,9 +331,9 @@ module sky130_eh_sc_hd__th33_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.607, 0.920);
-        (B => Y) = (0.604, 0.953);
-        (C => Y) = (0.603, 0.959);
+        (A => Y) = (0.607, 0.910);
+        (B => Y) = (0.604, 0.941);
+        (C => Y) = (0.603, 0.947);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -369,9 +369,9 @@ module sky130_eh_sc_hd__th33w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.555, 0.968);
-        (B => Y) = (0.553, 0.991);
-        (C => Y) = (0.562, 1.007);
+        (A => Y) = (0.555, 0.956);
+        (B => Y) = (0.553, 0.979);
+        (C => Y) = (0.562, 0.994);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -408,10 +408,10 @@ module sky130_eh_sc_hd__th34w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.691, 1.504);
-        (B => Y) = (0.688, 1.572);
-        (C => Y) = (0.695, 1.584);
-        (D => Y) = (0.692, 1.588);
+        (A => Y) = (0.692, 1.488);
+        (B => Y) = (0.688, 1.557);
+        (C => Y) = (0.695, 1.569);
+        (D => Y) = (0.693, 1.573);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -448,10 +448,10 @@ module sky130_eh_sc_hd__th44_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.792, 1.300);
-        (B => Y) = (0.793, 1.356);
-        (C => Y) = (0.794, 1.376);
-        (D => Y) = (0.797, 1.387);
+        (A => Y) = (0.791, 1.284);
+        (B => Y) = (0.792, 1.337);
+        (C => Y) = (0.793, 1.357);
+        (D => Y) = (0.797, 1.369);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -488,10 +488,10 @@ module sky130_eh_sc_hd__th54w22_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.733, 1.372);
-        (B => Y) = (0.729, 1.410);
-        (C => Y) = (0.733, 1.440);
-        (D => Y) = (0.747, 1.454);
+        (A => Y) = (0.732, 1.356);
+        (B => Y) = (0.729, 1.394);
+        (C => Y) = (0.733, 1.425);
+        (D => Y) = (0.746, 1.439);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -528,10 +528,10 @@ module sky130_eh_sc_hd__thand0_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.651, 1.558);
-        (B => Y) = (0.651, 1.573);
-        (C => Y) = (0.702, 1.566);
-        (D => Y) = (0.678, 1.456);
+        (A => Y) = (0.650, 1.543);
+        (B => Y) = (0.650, 1.559);
+        (C => Y) = (0.702, 1.551);
+        (D => Y) = (0.677, 1.441);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

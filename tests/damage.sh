@@ -8,9 +8,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT=$root TMPD=$(mktemp -d)
 trap 'rm -rf "$TMPD"' EXIT
 export MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-# the Liberty damage tests live apart until the Liberty is in 'make test'
 script=$root/tests/damage/$name.sh
-[ -f "$script" ] || script=$root/tests/damage_liberty/$name.sh
 what=$(sed -n 's/^# damage: //p' "$script")
 bash "$script"
 # the check's verdict on the damaged copy must be a FAIL it wrote itself

@@ -230,5 +230,45 @@ switch $check {
         }
         verdict $resfile $ok $check $top "$corner $detail"
     }
+    lib-converge {
+        # the characterization's time-step settings against a run 10x
+        # tighter (reltol 1e-4, chgtol 1e-19, stepdiv 100) at the grid's four
+        # corners: every delay, transition, energy and pin charge within tol
+        # (settings="var value ..." overrides bench variables of the run
+        # under test: the damage case uses it)
+        set top [opt cell]
+        set corner [opt corner]
+        set tol [opt tol]
+        set spec [cellspec::load [opt spec]]
+        lassign [bench::kitgrid [lib::drive $top]] slews loads
+        set grid [list [list [lindex $slews 0] [lindex $slews end]] [list [lindex $loads 0] [lindex $loads end]]]
+        set settings [expr {[dict exists $opt settings] ? [dict get $opt settings] : {}}]
+        set keep [lmap {k v} $settings {list $k [set bench::$k]}]
+        foreach {k v} $settings {set bench::$k $v}
+        set d [bench::charrun $corner $top [file normalize [opt netlist]] $spec $grid [file join [opt dir] run] "\[converge $top $corner\]" 0]
+        foreach kv $keep {lassign $kv k v; set bench::$k $v}
+        set keep [lmap k {reltol chgtol stepdiv} {list $k [set bench::$k]}]
+        set bench::reltol 1e-4; set bench::chgtol 1e-19; set bench::stepdiv 100
+        set r [bench::charrun $corner $top [file normalize [opt netlist]] $spec $grid [file join [opt dir] tight] "\[converge $top $corner tight\]" 0]
+        foreach kv $keep {lassign $kv k v; set bench::$k $v}
+        set names {cell_rise rise_transition cell_fall fall_transition rise_energy fall_energy cap_rise cap_fall}
+        set worst [lrepeat 8 0.0]
+        set where [lrepeat 8 ""]
+        dict for {k v} $r {
+            if {![string match arc,* $k]} continue
+            foreach a [dict get $d $k] b $v n $names i {0 1 2 3 4 5 6 7} {
+                set e [expr {abs($a - $b) / abs($b)}]
+                if {$e > [lindex $worst $i]} {lset worst $i $e; lset where $i "$k [format %.4g/%.4g $a $b]"}
+            }
+        }
+        set ok 1
+        set detail "$corner"
+        foreach n $names w $worst at $where {
+            puts [format "%-16s %6.2f%%  %s" $n [expr {$w * 100}] $at]
+            if {$w > $tol} {set ok 0}
+            append detail " $n [format %.1f%% [expr {$w * 100}]]"
+        }
+        verdict $resfile $ok $check $top $detail
+    }
     default {error "unknown check $check"}
 }
