@@ -169,11 +169,71 @@ $(R)/damage.lib_converge_chgtol.res: $(B)/sky130_eh_sc_hd__th22_1/sky130_eh_sc_h
 
 # every Liberty check (also in 'make test'; 'make libtest' runs them alone)
 LIBTESTRES := $(LIBERTYRES) $(foreach c,$(LIBCELLS),$(foreach k,$(LIBCHECKS),$(R)/$(c).$(k).res)) \
-              $(foreach c,$(CONVCELLS),$(R)/$(c).lib-converge-tt.res)
+              $(foreach c,$(CONVCELLS),$(R)/$(c).lib-converge-tt.res) $(R)/kit-compare-same.res
 .PHONY: libtest
 libtest:
 	@$(MAKE) --no-print-directory -k -j$(NPROC) $(LIBTESTRES) $(R)/damage.liberty_delay_halved.res $(R)/damage.lib_converge_chgtol.res; \
 	 tclsh tests/summary.tcl $(R) $(LIBTESTRES) $(R)/damage.liberty_delay_halved.res $(R)/damage.lib_converge_chgtol.res
+
+# ---- kit comparison (issue 4) ------------------------------------------------
+# Each cell and its kit composite (char/kitcomp.tcl) in the same ngspice
+# transients, both extracted with R and C (the kit cells from the kit's own
+# layout); one job per cell x corner, one report (committed; a test requires
+# the regenerated one byte-equal).
+KITMAG     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+KITDIR     := $(B)/kit
+KITCELLS   := $(shell echo 'source char/kitcomp.tcl; puts [kitcomp::kitcells]' | tclsh)
+KITNETS    := $(foreach k,$(KITCELLS),$(KITDIR)/sky130_fd_sc_hd__$(k).rc.spice)
+CMPSRC     := char/compare.tcl char/kitcomp.tcl $(CHARSRC)
+$(KITDIR)/%.rc.spice: $(KITMAG)/%.mag verify/extract.tcl
+	@mkdir -p $(KITDIR)
+	@$(STAGE) "extract-rc kit $*" $(KITDIR)/$*.log env EH_MAG=$< EH_TOP=$* EH_OUT=$@ EH_MODE=rc $(MAGIC) verify/extract.tcl
+	@test -s $@
+define COMPARE_RULES
+$(B)/compare/$(1).$(2).dat: $(B)/$(1)/$(1).rc.spice $(KITNETS) $(CMPSRC)
+	@mkdir -p $(B)/compare
+	@set -o pipefail; env OMP_NUM_THREADS=1 tclsh char/compare.tcl job cells/$(1)/$(1).tcl $(B)/$(1)/$(1).rc.spice $(2) $$@ \
+	    $(B)/compare/$(1)_$(2) $(KITDIR) "$(LIBCELLS)" < /dev/null 2>&1 > $(B)/compare/$(1).$(2).log || \
+	    { tail -20 $(B)/compare/$(1).$(2).log; exit 1; }
+	@grep -h " ours \| kit " $(B)/compare/$(1).$(2).log
+endef
+$(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),$(eval $(call COMPARE_RULES,$(c),$(k)))))
+CMPDATS    := $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),$(B)/compare/$(c).$(k).dat))
+$(B)/kit_compare.md: $(CMPDATS) $(CMPSRC)
+	@tclsh char/compare.tcl report $@ $(CMPDATS)
+$(R)/kit-compare-same.res: $(B)/kit_compare.md reports/kit_compare.md
+	@tclsh verify/check.tcl same $@ committed=reports/kit_compare.md built=$(B)/kit_compare.md > /dev/null
+.PHONY: compare
+compare: $(B)/kit_compare.md
+	@cp $(B)/kit_compare.md reports/kit_compare.md
+	@echo "reports/kit_compare.md written"
+
+# ---- datasheets (issue 4) -----------------------------------------------------
+# One page per cell from its file and the committed Liberty, and a layout
+# picture (KLayout); `make datasheets` copies them to docs/datasheets/ (a test
+# requires the committed pages equal to the regenerated ones).
+DSDIR      := $(B)/datasheets
+DSLIBS     := lib/$(LIBNAME_tt).lib lib/$(LIBNAME_ss).lib
+$(DSDIR)/README.md: $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) $(DSLIBS) tools/datasheet.tcl char/liberty.tcl char/kitcomp.tcl $(CELLLIST)
+	@mkdir -p $(DSDIR)
+	@tclsh tools/datasheet.tcl $(DSDIR) $(DSLIBS) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+$(foreach c,$(CELLS),$(DSDIR)/$(c).md): $(DSDIR)/README.md ;
+define PNG_RULES
+$(DSDIR)/$(1).png: $(B)/$(1)/$(1).gds verify/render.py
+	@mkdir -p $(DSDIR)
+	@klayout -b -r verify/render.py -rd gds=$$< -rd cell=$(1) -rd out=$$@ -rd px=700
+endef
+$(foreach c,$(CELLS),$(eval $(call PNG_RULES,$(c))))
+$(R)/datasheets-same.res: $(DSDIR)/README.md $(wildcard docs/datasheets/*.md) verify/check.tcl
+	@tclsh verify/check.tcl same-files $@ committed=docs/datasheets built=$(DSDIR) \
+	    files="README.md $(foreach c,$(CELLS),$(c).md)" > /dev/null
+# the damage case edits a copy of the committed pages against these
+$(R)/damage.datasheet_edited.res: $(DSDIR)/README.md
+.PHONY: datasheets
+datasheets: $(DSDIR)/README.md $(foreach c,$(CELLS),$(DSDIR)/$(c).png)
+	@mkdir -p docs/datasheets
+	@cp $(DSDIR)/*.md $(DSDIR)/*.png docs/datasheets/
+	@echo "docs/datasheets/ updated"
 
 # ---- tests -----------------------------------------------------------------
 CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
@@ -190,7 +250,7 @@ $(R)/damage.%.res: tests/damage.sh all tests/damage/%.sh
 $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 	@$(STAGE) "functions vs the gate table" $(B)/functions.log tclsh tests/functions.tcl $@ tests/cases/ncl_gates.txt $(filter cells/%,$^)
 
-LIBRES    := $(R)/functions.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
+LIBRES    := $(R)/functions.res $(R)/datasheets-same.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
 checks: $(CELLRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 NPROC     := $(shell nproc)

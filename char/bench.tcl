@@ -397,7 +397,7 @@ proc bench::period {ramp load} {
 }
 
 # The measurements of one run (instance k: the arcs of input k)
-proc bench::measlines {spec plan run vdd} {
+proc bench::measlines {spec plan run vdd c} {
     dict with run {}
     set ins [ncl::inputs $spec]
     set h [format %.4f [expr {0.5 * $vdd}]]
@@ -409,27 +409,32 @@ proc bench::measlines {spec plan run vdd} {
     set cmd ""
     for {set k 0} {$k < [llength $ins]} {incr k} {
         set p [lindex $ins $k]
-        set m r${r}x$k
+        set x ${c}_$k
+        set m r${r}x$x
         foreach {ev edge a z} [list r RISE 2 3 f FALL 4 5] {
             set ta [lindex $t $a]
-            set tz [lindex $t $z]
-            append cmd "meas tran ${m}d$ev TRIG v($p$k) VAL=$h $edge=1 TD=$ta TARG v(Y$k) VAL=$h $edge=1 TD=$ta\n"
+            append cmd "meas tran ${m}d$ev TRIG v($p$x) VAL=$h $edge=1 TD=$ta TARG v(Y$x) VAL=$h $edge=1 TD=$ta\n"
             if {$edge eq "RISE"} {
-                append cmd "meas tran ${m}t$ev TRIG v(Y$k) VAL=$lo RISE=1 TD=$ta TARG v(Y$k) VAL=$hi RISE=1 TD=$ta\n"
+                append cmd "meas tran ${m}t$ev TRIG v(Y$x) VAL=$lo RISE=1 TD=$ta TARG v(Y$x) VAL=$hi RISE=1 TD=$ta\n"
             } else {
-                append cmd "meas tran ${m}t$ev TRIG v(Y$k) VAL=$hi FALL=1 TD=$ta TARG v(Y$k) VAL=$lo FALL=1 TD=$ta\n"
+                append cmd "meas tran ${m}t$ev TRIG v(Y$x) VAL=$hi FALL=1 TD=$ta TARG v(Y$x) VAL=$lo FALL=1 TD=$ta\n"
             }
         }
         # the state before and after every step (preconditioning, hold);
-        # the charge meters at the step boundaries
-        foreach q [expr {$full ? {2 3 4 5 7 8 9} : {2 3 4 5}}] {
-            append cmd "meas tran ${m}y$q FIND v(Y$k) AT=[format %.6e [expr {$q * $per - $e}]]\n"
-            append cmd "meas tran ${m}s$q FIND v(qs$k) AT=[lindex $t $q]\n"
-            append cmd "meas tran ${m}i$q FIND v(qi$k) AT=[lindex $t $q]\n"
+        # the charge meters at the step boundaries (step 1 starts the
+        # NULL -> DATA -> NULL cycle of steps 1-4)
+        foreach q [expr {$full ? {1 2 3 4 5 7 8 9} : {1 2 3 4 5}}] {
+            if {$q > 1} {
+                append cmd "meas tran ${m}y$q FIND v(Y$x) AT=[format %.6e [expr {$q * $per - $e}]]\n"
+            }
+            append cmd "meas tran ${m}s$q FIND v(qs$x) AT=[lindex $t $q]\n"
+            foreach pi $ins {
+                append cmd "meas tran ${m}i${pi}_$q FIND v(qi${x}_$pi) AT=[lindex $t $q]\n"
+            }
         }
         if {$full && [llength [dict get [lindex $plan $k] nonsw]]} {
-            append cmd "meas tran ${m}ymax MAX v(Y$k) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
-            append cmd "meas tran ${m}ymin MIN v(Y$k) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
+            append cmd "meas tran ${m}ymax MAX v(Y$x) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
+            append cmd "meas tran ${m}ymin MIN v(Y$x) FROM=[lindex $t 7] TO=[lindex $t 9]\n"
         }
     }
     return $cmd
@@ -442,6 +447,14 @@ proc bench::measlines {spec plan run vdd} {
 # ONE ngspice session (models loaded once): a control loop of transients,
 # one per grid point, nin instances each (instance k: the arcs of input k).
 proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
+    return [dict get [bench::charrunmany $corner [list [list $name $netlist]] $spec $grid $dir $progress $leak] $name]
+}
+
+# The same for several cells of one function (cells: {name netlist} ...),
+# side by side in the same transients (the kit comparison): returns
+# name -> the dict above, plus per input p: cycle,<p>,<slewidx>,<loadidx> ->
+# {supply energy, input energy} of the NULL -> DATA -> NULL cycle of p's arcs
+proc bench::charrunmany {corner cells spec grid dir {progress ""} {leak 1}} {
     variable leakhold
     variable stepdiv
     variable chgtol
@@ -453,32 +466,38 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
     set plan [bench::arcplan $spec]
     set nin [llength $ins]
     set s [bench::header $corner]
-    append s ".include \"$netlist\"\n"
+    foreach cell $cells {append s ".include \"[lindex $cell 1]\"\n"}
     append s ".option method=$bench::method chgtol=$chgtol\n"
     set sv {}
+    set xs {}
+    for {set c 0} {$c < [llength $cells]} {incr c} {
+    set name [lindex $cells $c 0]
     for {set k 0} {$k < $nin} {incr k} {
+        set x ${c}_$k
+        lappend xs $x
         set conn {}
         foreach p [bench::ports $spec] {
             switch $p {
                 VGND - VNB {lappend conn 0}
-                VPB - VPWR {lappend conn vdd$k}
-                default {lappend conn ${p}$k}
+                VPB - VPWR {lappend conn vdd$x}
+                default {lappend conn ${p}$x}
             }
         }
-        append s "VDD$k vdd$k 0 $vdd\n"
-        append s "X$k [join $conn { }] $name\n"
-        append s "CL$k Y$k 0 1f\n"
-        foreach p $ins {append s "V$p$k $p$k 0 PWL(0 0 1 0)\n"}
-        # charge meters: the supply's and the measured input's current
-        # integrated on 1 pF by the solver itself (v = q / 1 pF; the same
-        # integration as every device charge, where sampling the currents
-        # and summing them afterwards misread small charges by 5-10 %)
-        set pk [lindex $ins $k]
-        append s "FQS$k 0 qs$k VDD$k 1\nCQS$k qs$k 0 1p\nRQS$k qs$k 0 1e9\n"
-        append s "FQI$k 0 qi$k V$pk$k 1\nCQI$k qi$k 0 1p\nRQI$k qi$k 0 1e9\n"
-        # keep only the vectors the measurements read
-        lappend sv v(Y$k) i(VDD$k) v(qs$k) v(qi$k)
-        foreach p $ins {lappend sv v($p$k)}
+        append s "VDD$x vdd$x 0 $vdd\n"
+        append s "X$x [join $conn { }] $name\n"
+        append s "CL$x Y$x 0 1f\n"
+        # charge meters: the supply's and every input's current integrated
+        # on 1 pF by the solver itself (v = q / 1 pF; the same integration
+        # as every device charge, where sampling the currents and summing
+        # them afterwards misread small charges by 5-10 %)
+        append s "FQS$x 0 qs$x VDD$x 1\nCQS$x qs$x 0 1p\nRQS$x qs$x 0 1e9\n"
+        lappend sv v(Y$x) i(VDD$x) v(qs$x)
+        foreach p $ins {
+            append s "V$p$x $p$x 0 PWL(0 0 1 0)\n"
+            append s "FQI${x}_$p 0 qi${x}_$p V$p$x 1\nCQI${x}_$p qi${x}_$p 0 1p\nRQI${x}_$p qi${x}_$p 0 1e9\n"
+            lappend sv v($p$x) v(qi${x}_$p)
+        }
+    }
     }
     append s ".control\nset noaskquit\nsave [join $sv { }]\n"
     set runs {}
@@ -492,14 +511,17 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
             # the smallest load only: other runs stop after the reset arc
             set full [expr {$j == 0}]
             set run [dict create r $r i $i j $j load $load per $per full $full]
-            for {set k 0} {$k < $nin} {incr k} {
-                append s "alter CL$k = [format %.6e $load]\n"
+            foreach x $xs {
+                set k [lindex [split $x _] 1]
+                append s "alter CL$x = [format %.6e $load]\n"
                 dict for {q l} [bench::arcsteps $spec [lindex $plan $k]] {
-                    append s "alter @V$q$k\[pwl\] = [bench::pwlvec $l $per $ramp $vdd]\n"
+                    append s "alter @V$q$x\[pwl\] = [bench::pwlvec $l $per $ramp $vdd]\n"
                 }
             }
             append s "tran [format %.4e [expr {$per / $stepdiv}]] [format %.6e [expr {(($full ? 9 : 5) + 0.05) * $per}]]\n"
-            append s [bench::measlines $spec $plan $run $vdd]
+            for {set c 0} {$c < [llength $cells]} {incr c} {
+                append s [bench::measlines $spec $plan $run $vdd $c]
+            }
             append s "echo \"PROGRESS $r\"\ndestroy all\n"
             lappend runs $run
             incr r
@@ -512,7 +534,8 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
     set lr 0
     for {set at 0} {$at < [llength $states]} {incr at $nin} {
         set grp [lrange $states $at [expr {$at + $nin - 1}]]
-        for {set k 0} {$k < $nin} {incr k} {
+        foreach x $xs {
+            set k [lindex [split $x _] 1]
             set st [lindex $grp $k]
             if {$st eq ""} {set st {{} 0}}
             lassign $st high y
@@ -525,19 +548,20 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
                     if {$extra < $best} {set best $extra; set term $tm}
                 }
             }
-            append s "alter CL$k = 1e-15\n"
+            append s "alter CL$x = 1e-15\n"
             foreach q $ins {
                 set l {}
                 if {$q in $high || $q in $term} {lappend l {1 1}}
                 if {$q in $term && $q ni $high} {lappend l {2 0}}
-                append s "alter @V$q$k\[pwl\] = [bench::pwlvec $l $lper 50e-12 $vdd]\n"
+                append s "alter @V$q$x\[pwl\] = [bench::pwlvec $l $lper 50e-12 $vdd]\n"
             }
         }
         set tz [format %.6e [expr {3 * $lper + $leakhold}]]
         append s "tran [format %.4e [expr {$lper / 20}]] $tz 0 [format %.4e [expr {$leakhold / 50}]]\n"
-        for {set k 0} {$k < [llength $grp]} {incr k} {
-            append s "meas tran k${lr}x${k}i FIND i(VDD$k) AT=$tz\n"
-            append s "meas tran k${lr}x${k}y FIND v(Y$k) AT=$tz\n"
+        foreach x $xs {
+            if {[lindex [split $x _] 1] >= [llength $grp]} continue
+            append s "meas tran k${lr}x${x}i FIND i(VDD$x) AT=$tz\n"
+            append s "meas tran k${lr}x${x}y FIND v(Y$x) AT=$tz\n"
         }
         append s "echo \"PROGRESS leak$lr\"\ndestroy all\n"
         incr lr
@@ -551,7 +575,11 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
     # run, streaming progress
     set log [file join $dir char_$corner.log]
     set lf [open $log w]
-    set pipe [open |[list stdbuf -oL ngspice -b $deck < /dev/null 2>@1] r]
+    # ngspice runs in the job's folder: model warnings (bsim4v5.out) land there
+    set here [pwd]
+    cd $dir
+    set pipe [open |[list stdbuf -oL ngspice -b [file normalize [file join $here $deck]] < /dev/null 2>@1] r]
+    cd $here
     set text ""
     set nruns [llength $runs]
     while {[gets $pipe line] >= 0} {
@@ -575,15 +603,24 @@ proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
     foreach {- k v} [regexp -all -inline -line {^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)} $text] {
         dict set res $k $v
     }
-    return [bench::charcollect $res $runs $plan $spec $grid $vdd $states $nin]
+    set out {}
+    for {set c 0} {$c < [llength $cells]} {incr c} {
+        if {[catch {bench::charcollect $res $runs $plan $spec $grid $vdd $states $nin $c} d]} {
+            error "[lindex $cells $c 0]: $d"
+        }
+        dict set out [lindex $cells $c 0] $d
+    }
+    return $out
 }
 
 proc bench::need {res key} {
+    # (ngspice prints measurement names in lower case)
+    set key [string tolower $key]
     if {![dict exists $res $key]} {error "measurement $key missing (see the ngspice log)"}
     return [dict get $res $key]
 }
 
-proc bench::charcollect {res runs plan spec grid vdd states nin} {
+proc bench::charcollect {res runs plan spec grid vdd states nin c} {
     lassign $grid slews loads
     set ins [ncl::inputs $spec]
     set out {}
@@ -591,7 +628,7 @@ proc bench::charcollect {res runs plan spec grid vdd states nin} {
     foreach run $runs {
         dict with run {}
         for {set k 0} {$k < $nin} {incr k} {
-            set m r${r}x$k
+            set m r${r}x${c}_$k
             set p [lindex $ins $k]
             set arc [lindex $plan $k]
             # the walk must have done what the plan says
@@ -610,16 +647,27 @@ proc bench::charcollect {res runs plan spec grid vdd states nin} {
             set tr [bench::need $res ${m}tr]
             set df [bench::need $res ${m}df]
             set tf [bench::need $res ${m}tf]
-            # charges over a step from the meters (1 pF): supply q, input c
-            foreach q {2 3 4 5} {
+            # charges over a step from the meters (1 pF): supply sq, the
+            # measured input iq
+            foreach q {1 2 3 4 5} {
                 set sq($q) [expr {1e-12 * [bench::need $res ${m}s$q]}]
-                set iq($q) [expr {1e-12 * [bench::need $res ${m}i$q]}]
+                set iq($q) [expr {1e-12 * [bench::need $res ${m}i${p}_$q]}]
             }
             set er [expr {-$vdd * ($sq(3) - $sq(2)) - $load * $vdd * $vdd}]
             set ef [expr {-$vdd * ($sq(5) - $sq(4))}]
             set cr [expr {-($iq(3) - $iq(2)) / $vdd}]
             set cf [expr {($iq(5) - $iq(4)) / $vdd}]
             dict set out arc,$p,$i,$j [list $dr $tr $df $tf $er $ef $cr $cf]
+            # the NULL -> DATA -> NULL cycle (steps 1-4): energy from the
+            # cell's supply, and from the input drivers: VDD x the charge
+            # they deliver while the inputs rise (steps 1-2)
+            set es [expr {-$vdd * ($sq(5) - $sq(1))}]
+            set ei 0.0
+            foreach pi $ins {
+                set d [expr {1e-12 * ([bench::need $res ${m}i${pi}_3] - [bench::need $res ${m}i${pi}_1])}]
+                set ei [expr {$ei - $vdd * $d}]
+            }
+            dict set out cycle,$p,$i,$j [list $es $ei]
             if {$full && [llength [dict get $arc nonsw]]} {
                 set y [lindex [dict get $arc nonsw] 2]
                 set ymax [bench::need $res ${m}ymax]
@@ -638,8 +686,8 @@ proc bench::charcollect {res runs plan spec grid vdd states nin} {
     foreach st $states {
         set lr [expr {$u / $nin}]
         set k [expr {$u % $nin}]
-        set i [bench::need $res k${lr}x${k}i]
-        set y [bench::need $res k${lr}x${k}y]
+        set i [bench::need $res k${lr}x${c}_${k}i]
+        set y [bench::need $res k${lr}x${c}_${k}y]
         if {[bench::logic $y $vdd] ne [lindex $st 1]} {
             lappend bad "leakage state [lindex $st 0] y=[lindex $st 1]: Y=[format %.3f $y]"
         }

@@ -56,19 +56,11 @@ proc lib::when {spec high y} {
 
 # statetable rows: every input combination -> H (set), L (NULL), N (hold)
 proc lib::statetable {spec} {
-    set ins [ncl::inputs $spec]
     set rows {}
-    set n [llength $ins]
-    for {set m 0} {$m < (1 << $n)} {incr m} {
-        set high {}
-        set lv {}
-        for {set i 0} {$i < $n} {incr i} {
-            set b [expr {($m >> ($n - 1 - $i)) & 1}]
-            lappend lv [expr {$b ? "H" : "L"}]
-            if {$b} {lappend high [lindex $ins $i]}
-        }
-        if {[ncl::setfn $spec [bench::vec $spec $high]]} {set nx H} elseif {$high eq ""} {set nx L} else {set nx N}
-        lappend rows "[join $lv { }] : - : $nx"
+    foreach r [ncl::table $spec] {
+        lassign $r bits nx
+        set nx [dict get {1 H 0 L hold N} $nx]
+        lappend rows "[join [lmap b $bits {expr {$b ? "H" : "L"}}] { }] : - : $nx"
     }
     return [join $rows ,]
 }

@@ -142,7 +142,7 @@ module sky130_eh_sc_hd__th22_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.292, 0.307);
+        (A => Y) = (0.293, 0.307);
         (B => Y) = (0.296, 0.324);
     endspecify
     /* verilator lint_on SPECIFYIGN */
@@ -215,9 +215,9 @@ module sky130_eh_sc_hd__th23_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.671, 1.131);
-        (B => Y) = (0.646, 1.156);
-        (C => Y) = (0.602, 1.150);
+        (A => Y) = (0.671, 1.133);
+        (B => Y) = (0.646, 1.158);
+        (C => Y) = (0.602, 1.152);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -253,9 +253,9 @@ module sky130_eh_sc_hd__th23w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.497, 1.017);
-        (B => Y) = (0.575, 1.082);
-        (C => Y) = (0.586, 1.051);
+        (A => Y) = (0.497, 1.015);
+        (B => Y) = (0.575, 1.080);
+        (C => Y) = (0.585, 1.049);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -292,10 +292,10 @@ module sky130_eh_sc_hd__th24comp_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.672, 1.460);
-        (B => Y) = (0.691, 1.566);
-        (C => Y) = (0.670, 1.496);
-        (D => Y) = (0.681, 1.531);
+        (A => Y) = (0.672, 1.456);
+        (B => Y) = (0.691, 1.563);
+        (C => Y) = (0.670, 1.492);
+        (D => Y) = (0.682, 1.527);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -370,8 +370,8 @@ module sky130_eh_sc_hd__th33w2_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.555, 0.956);
-        (B => Y) = (0.553, 0.979);
-        (C => Y) = (0.562, 0.994);
+        (B => Y) = (0.553, 0.978);
+        (C => Y) = (0.562, 0.993);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -408,10 +408,10 @@ module sky130_eh_sc_hd__th34w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.692, 1.488);
+        (A => Y) = (0.691, 1.489);
         (B => Y) = (0.688, 1.557);
         (C => Y) = (0.695, 1.569);
-        (D => Y) = (0.693, 1.573);
+        (D => Y) = (0.692, 1.573);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -448,10 +448,10 @@ module sky130_eh_sc_hd__th44_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.791, 1.284);
-        (B => Y) = (0.792, 1.337);
-        (C => Y) = (0.793, 1.357);
-        (D => Y) = (0.797, 1.369);
+        (A => Y) = (0.791, 1.285);
+        (B => Y) = (0.792, 1.339);
+        (C => Y) = (0.793, 1.358);
+        (D => Y) = (0.797, 1.370);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -488,10 +488,10 @@ module sky130_eh_sc_hd__th54w22_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.732, 1.356);
-        (B => Y) = (0.729, 1.394);
-        (C => Y) = (0.733, 1.425);
-        (D => Y) = (0.746, 1.439);
+        (A => Y) = (0.733, 1.355);
+        (B => Y) = (0.729, 1.393);
+        (C => Y) = (0.733, 1.424);
+        (D => Y) = (0.746, 1.438);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -528,10 +528,10 @@ module sky130_eh_sc_hd__thand0_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.650, 1.543);
+        (A => Y) = (0.651, 1.543);
         (B => Y) = (0.650, 1.559);
         (C => Y) = (0.702, 1.551);
-        (D => Y) = (0.677, 1.441);
+        (D => Y) = (0.678, 1.441);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

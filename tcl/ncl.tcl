@@ -129,3 +129,25 @@ proc ncl::describe {spec} {
     }
     return "$head: Y = $sop (set equals hold: no state)"
 }
+
+# The state table: for every input combination (first input the most
+# significant bit) {bits next} with bits the inputs' 0/1 values and next 1,
+# 0 or "hold" (Y keeps its value)
+proc ncl::table {spec} {
+    set ins [ncl::inputs $spec]
+    set n [llength $ins]
+    set out {}
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set vals {}
+        set bits {}
+        for {set i 0} {$i < $n} {incr i} {
+            set b [expr {($m >> ($n - 1 - $i)) & 1}]
+            dict set vals [lindex $ins $i] $b
+            lappend bits $b
+        }
+        set y0 [ncl::next $spec 0 $vals]
+        set y1 [ncl::next $spec 1 $vals]
+        lappend out [list $bits [expr {$y0 == $y1 ? $y0 : "hold"}]]
+    }
+    return $out
+}

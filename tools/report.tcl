@@ -7,29 +7,8 @@ source $root/tcl/ncl.tcl
 lassign $argv out resdir
 set files [lrange $argv 2 end]
 
-# Kit composites with the same set/hold behaviour. Gates without state: the
-# kit OR. TH22: maj3 with Y fed back (the issue's yardstick). Other gates with
-# hysteresis: the kit cell(s) for the set function, the OR of the inputs, and
-# a21o_1 making Y = set + Y.(any input) with Y fed back -- a composite, not a
-# proven minimum.
-set yard {
-    th12     {{or2_1} "or2_1"}
-    th13     {{or3_1} "or3_1"}
-    th22     {{maj3_1} "maj3_1, Y fed back"}
-    th23     {{maj3_1 or3_1 a21o_1} "maj3 + or3 + a21o"}
-    th33     {{and3_1 or3_1 a21o_1} "and3 + or3 + a21o"}
-    th44     {{and4_1 or4_1 a21o_1} "and4 + or4 + a21o"}
-    th23w2   {{a21o_1 or3_1 a21o_1} "a21o (A+BC) + or3 + a21o"}
-    th33w2   {{o21a_1 or3_1 a21o_1} "o21a (A(B+C)) + or3 + a21o"}
-    th34w2   {{o31a_1 a31o_1 or4_1 a21o_1} "o31a (A(B+C+D)) + a31o (BCD + it) + or4 + a21o"}
-    th24comp {{o22a_1 or4_1 a21o_1} "o22a ((A+B)(C+D)) + or4 + a21o"}
-    thand0   {{a22o_1 a21o_1 or4_1 a21o_1} "a22o (AB+BC) + a21o (AD + it) + or4 + a21o"}
-    th54w22  {{o211a_1 or4_1 a21o_1} "o211a (AB(C+D)) + or4 + a21o"}
-}
-set yard2 {
-    th12 {{or2_2} "or2_2"}
-    th22 {{maj3_2} "maj3_2, Y fed back"}
-}
+# the kit composites with the same set/hold behaviour: char/kitcomp.tcl
+source $root/char/kitcomp.tcl
 set lib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set fh [open $lib]; set libtext [read $fh]; close $fh
 proc kitarea {cell} {
@@ -64,12 +43,12 @@ foreach f [lsort $files] {
     set sites [dict get $spec sites]
     set area [expr {$sites * 0.46 * 2.72}]
     set nt [dict size [dict get $spec devices]]
-    set y [expr {$drive == 1 ? $yard : $yard2}]
     set ks ""; set ka ""; set kr ""
-    if {[dict exists $y $gate]} {
-        lassign [dict get $y $gate] kcs ks
+    if {![catch {kitcomp::get ${gate}_$drive} comp]} {
+        set ks [dict get $comp desc]
         set ka 0.0
-        foreach kc $kcs {
+        foreach i [dict get $comp insts] {
+            set kc [lindex $i 0]
             set a [kitarea sky130_fd_sc_hd__$kc]
             if {$a eq ""} {error "no area for $kc in the kit Liberty"}
             set ka [expr {$ka + $a}]

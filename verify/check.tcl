@@ -166,6 +166,24 @@ switch $check {
         }
         verdict $resfile $ok $check [file tail $a] [expr {$ok ? "identical" : "differs from $b"}]
     }
+    same-files {
+        # every named file of a committed folder equals its regeneration
+        set bad {}
+        set names [opt files]
+        foreach f $names {
+            set a [file join [opt committed] $f]
+            set b [file join [opt built] $f]
+            set ok [expr {[file exists $a] && [file exists $b]}]
+            if {$ok} {
+                set fa [open $a rb]; set fb [open $b rb]
+                set ok [expr {[read $fa] eq [read $fb]}]
+                close $fa; close $fb
+            }
+            if {!$ok} {lappend bad $f}
+        }
+        verdict $resfile [expr {![llength $bad]}] $check [opt committed] \
+            [expr {[llength $bad] ? "differ: [join $bad {, }]" : "[llength $names] files identical"}]
+    }
     lib-sta {
         # OpenSTA reads the library with no warning and lists, per cell, an
         # arc from every input to Y with both edges

@@ -42,4 +42,53 @@ switch $mode {
     }
 }
 ext2spice -p $wd/$tag.ext.d -o $out
+
+# Canonical order of the parasitic netlists: Magic writes the same devices,
+# resistors and capacitors in an order that changes from run to run (hash
+# order: the coupling capacitors of two builds of one layout came out
+# permuted), and ngspice's matrix follows the order, so the characterization
+# moved in its last printed digit. Sort each kind by its text after the
+# name (a two-terminal R or C with its nodes sorted), then renumber.
+proc canonical {file} {
+    set fh [open $file]
+    set lines [split [read $fh] \n]
+    close $fh
+    set head {}
+    set tail {}
+    set body {}
+    set in 0
+    foreach l $lines {
+        if {!$in} {
+            lappend head $l
+            if {[string match -nocase .subckt* $l]} {set in 1}
+        } elseif {$in == 1 && [string match -nocase .ends* $l]} {
+            set in 2
+            lappend tail $l
+        } elseif {$in == 2} {
+            lappend tail $l
+        } elseif {[string trim $l] ne ""} {
+            lappend body $l
+        }
+    }
+    set out $head
+    foreach kind {X R C} {
+        set keyed {}
+        foreach l $body {
+            if {[string toupper [string index $l 0]] ne $kind} continue
+            set f [lrange $l 1 end]
+            if {$kind ne "X"} {set f [concat [lsort [lrange $f 0 1]] [lrange $f 2 end]]}
+            lappend keyed $f
+        }
+        set n 0
+        foreach f [lsort -unique $keyed] {lappend out "$kind$n [join $f { }]"; incr n}
+        if {$n != [llength $keyed]} {error "$file: $kind lines repeat"}
+    }
+    foreach l $body {
+        if {[string toupper [string index $l 0]] ni {X R C}} {error "$file: unexpected line '$l'"}
+    }
+    set fh [open $file w]
+    puts -nonewline $fh [join [concat $out $tail] \n]
+    close $fh
+}
+if {$mode ne "lvs"} {canonical $out}
 quit -noprompt

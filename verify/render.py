@@ -26,4 +26,6 @@ for (l, d), c in colors.items():
     lv.insert_layer(lv.end_layers(), p)
 lv.zoom_fit()
 w = int(globals().get("px", "700"))
-lv.save_image(out, w, int(w * 0.9))
+# the image's aspect follows the cell's (a margin of a tenth)
+bb = cv.cell.dbbox()
+lv.save_image(out, w, int(w * 1.1 * bb.height() / bb.width()))

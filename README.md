@@ -28,12 +28,15 @@ checks for them and installs the KLayout Python module if it is missing.
 
 ## The two commands
 
-    make -j$(nproc)     # build every cell: layout, LEF, merged LEF and GDS under build/
-    make test           # every check of every cell, damage tests, bad-input cases
+    make -j$(nproc)     # build the library under build/: every cell's layout and LEF, merged LEF, GDS,
+                        # Verilog, and the Liberty of both corners (characterized from the extracted cells)
+    make test           # every check of every cell and of the library views, damage tests, bad-input cases
 
-`make test` ends with a line `N passed, N failed`. `make views` copies the
-regenerated LEF over the committed `cells/*/*.lef` and `lib/sky130_eh_sc_hd.lef`
-(a test requires them to be byte-equal to what the generator writes).
+`make test` ends with a line `N passed, N failed`. The committed views are
+regenerated and compared byte for byte by the tests; after a deliberate change
+copy them over with `make views` (LEF, Verilog), `make libviews` (Liberty),
+`make compare` (`reports/kit_compare.md`) and `make datasheets`
+(`docs/datasheets/`).
 
 ## Layout
 
@@ -42,12 +45,12 @@ regenerated LEF over the committed `cells/*/*.lef` and `lib/sky130_eh_sc_hd.lef`
 | `cells/<cell>/` | the cell's Tcl source, CDL, committed LEF, datasheet stub (README.md) |
 | `tcl/` | cell-file reader (`cellspec.tcl`), row template (`floorplan.tcl`), met1 router (`route.tcl`), Magic generator (`gen.tcl`), NCL behaviour (`ncl.tcl`), Verilog models (`verilog.tcl`), LEF merge |
 | `verify/` | DRC benches and checks (Magic, KLayout deck), extraction, LVS, row invariants, kit XOR, the check driver `check.tcl` |
-| `char/` | the one ngspice bench harness (`bench.tcl`) and the one-session proof (`proof.tcl`) |
-| `tools/` | stage timer, `explore.tcl` (proposes routable row orders for a cell's devices), `report.tcl` |
-| `docs/` | circuit styles and their measurements |
-| `reports/` | `cells.md`: one table of every cell (`make report` after `make test`) |
+| `char/` | the one ngspice bench harness (`bench.tcl`), the one-session proof (`proof.tcl`), Liberty (`liberty.tcl`), the kit comparison (`compare.tcl`, composites in `kitcomp.tcl`); method and convergence in `char/README.md` |
+| `tools/` | stage timer, `explore.tcl` (proposes routable row orders for a cell's devices), `report.tcl`, `datasheet.tcl` |
+| `docs/` | circuit styles and their measurements; `datasheets/`: one generated page per cell |
+| `reports/` | `cells.md`: one table of every cell (`make report` after `make test`); `kit_compare.md`: ours against the kit composites |
 | `tests/` | bad-input cases (`cases/`), damage tests (`damage/`), the summary |
-| `lib/` | merged views (committed: LEF, Verilog) |
+| `lib/` | merged views (committed: LEF, Verilog, Liberty tt and ss) |
 | `build/` | everything generated (never committed) |
 
 ## Checks per cell (`make test`)
@@ -82,36 +85,61 @@ Each check is shown to fail on a damaged copy (`tests/damage/`), including
 the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and
 th33's hold path opened (the proof fails).
 
-## Liberty (`make liberty`, `make libviews`, `make libtest`) -- work in progress
+## Liberty
 
-The libraries of all 14 cells are committed (`lib/*.lib`, from one
-`make liberty` run, 848 s on 6 cores, 2120 s + 2077 s of job time for tt and
-ss) and the Verilog specify delays come from the tt one. Not yet part of
-`make test`: that job time is about 35 minutes on 2 cores, over the 20 that
-issue 4 allows, and CI would re-characterize. `make libtest` runs the Liberty checks below on their own.
-
+`lib/sky130_eh_sc_hd__tt_025C_1v80.lib` and `lib/sky130_eh_sc_hd__ss_100C_1v60.lib`
+hold all 14 cells. The Verilog specify delays come from the tt library.
 
 `char/liberty.tcl` characterizes one cell at one corner (tt 25 C 1.80 V, ss
-100 C 1.60 V) from its R+C extracted netlist in ONE ngspice session (models
-loaded once; a control loop of small transients, one per table point, one
-cell instance per input: 13x faster than all points as parallel instances in
-one deck), through procedures of the one bench harness `char/bench.tcl`.
-Tables are 7x7 on the kit's own indices for hd cells of the same drive
-(or2_1 / or2_2): cell_rise/fall, rise/fall_transition, output internal_power;
-input pin capacitance (rise, fall) and input internal_power; leakage_power per
-held state (inputs and Y). Each arc starts from a state derived from the
-cell's `function`: A↑ with the smallest set of other inputs high that leaves
-Y = 0 held but sets it with A; A↓ with A the last input high (Y = 1 held).
-Every walk is checked against the NCL model step by step before a number is
-kept. The state is written as the kit writes dlclkp: an internal node `IQ`
-and a statetable (H on the set function, L on NULL, N otherwise); TH12/TH13
-have a plain `function`. Each cell has its own footprint.
+100 C 1.60 V) from its R+C extracted netlist. It uses ONE ngspice session
+(models loaded once), with a control loop of small transients: one per table
+point and one cell instance per input. The procedures are those of the one
+bench harness, `char/bench.tcl`. The method, and its convergence against a
+10× tighter run, are in `char/README.md`.
 
-Checks (`make libtest`): `lib-liberty-same-*` (the regenerated library equals `lib/` byte for
-byte), `lib-sta-*` (OpenSTA reads it without a warning and lists every
-arc), per cell `lib-interp-*` (the first input's arc re-simulated at a slew
-and load between grid points, within 10 % of the bilinear interpolation),
-and the damage test `liberty_delay_halved`.
+**Tables.** 7×7 on the kit's own indices for hd cells of the same drive
+(or2_1 / or2_2):
+- cell_rise/fall, rise/fall_transition and output internal_power;
+- input pin capacitance (rise, fall) and input internal_power;
+- leakage_power per held state (inputs and Y).
+
+**Arcs.** Each arc starts from a state derived from the cell's `function`:
+- A↑ starts with the smallest set of other inputs high that leaves Y = 0
+  held but sets it with A;
+- A↓ starts with A the last input high (Y = 1 held).
+
+Every walk is checked against the NCL model step by step before a number is
+kept.
+
+**State.** Written as the kit writes dlclkp: an internal node `IQ` and a
+statetable (H on the set function, L on NULL, N otherwise). TH12/TH13 have a
+plain `function`. Each cell has its own footprint.
+
+**Checks** (in `make test`; `make libtest` runs them alone):
+- `lib-liberty-same-*`: the regenerated library equals `lib/` byte for byte.
+- `lib-sta-*`: OpenSTA reads it without a warning and lists every arc.
+- per cell `lib-interp-*`: the first input's arc, re-simulated at a slew and
+  load between grid points, is within 10 % of the bilinear interpolation.
+- `lib-converge-tt` (th22_1, th44_1): the time-step settings against a 10×
+  tighter run, within 3 %.
+- damage tests `liberty_delay_halved` and `lib_converge_chgtol`.
+
+**Time.** Both corners of all 14 cells took 582 s on 2 cores (`taskset -c 0,1
+make -j2 liberty`, 2026-12-16; job time 542 s tt + 556 s ss).
+
+## Kit comparison and datasheets
+
+`reports/kit_compare.md` (`char/compare.tcl`) runs each cell and its smallest
+kit composite with the same set/hold behaviour side by side in the same
+ngspice transients. Both come from extracted R+C netlists, with the same input
+ramp and an FO4-like load. The report gives area, delay, energy per
+NULL→DATA→NULL cycle and leakage, with ratios, at tt and ss. The test
+`kit-compare-same` requires the regenerated report to equal the committed one.
+
+`docs/datasheets/` holds one generated page per cell (function and state
+table, devices, size, pin capacitances, delays/transitions/energies at both
+corners, leakage, a layout picture). It is indexed by
+`docs/datasheets/README.md`, and `datasheets-same` compares it.
 
 ## Cells
 
