@@ -77,6 +77,48 @@ $(R)/$(1).lef-same.res: $(B)/$(1)/$(1).lef cells/$(1)/$(1).lef verify/check.tcl
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
+# ---- MOS-NDR cells (issue 5) ------------------------------------------------
+# The load's DC sweep (the extracted cell, inputs high, yb forced): the check
+# asserts a falling region; its data feeds the datasheet and the plot. The
+# levels check holds every state and compares yb with the output inverter's
+# unity-gain points.
+NDRCELLS   := $(filter %ndr_1,$(CELLS))
+define NDR_RULES
+$(R)/$(1).ndr-sweep-$(2).res: $(B)/$(1)/$(1).rc.spice cells/$(1)/$(1).tcl char/bench.tcl verify/check.tcl
+	@$(STAGE) "ndr-sweep-$(2) $(1)" $(B)/$(1)/ndr_sweep_$(2).log tclsh verify/check.tcl ndr-sweep $$@ cell=$(1) corner=$(2) \
+	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).rc.spice node=yb dir=$(B)/$(1)/ndr pvcr=1.5
+$(B)/$(1)/ndr/iv_$(2).txt: $(R)/$(1).ndr-sweep-$(2).res ;
+$(R)/$(1).ndr-levels-$(2).res: $(B)/$(1)/$(1).rc.spice cells/$(1)/$(1).tcl char/bench.tcl verify/check.tcl
+	@$(STAGE) "ndr-levels-$(2) $(1)" $(B)/$(1)/ndr_levels_$(2).log tclsh verify/check.tcl ndr-levels $$@ cell=$(1) corner=$(2) \
+	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).rc.spice node=yb dir=$(B)/$(1)/ndr_levels_$(2)
+endef
+$(foreach c,$(NDRCELLS),$(foreach k,tt ss,$(eval $(call NDR_RULES,$(c),$(k)))))
+# Monte Carlo (mismatch): 'make mc' writes reports/ndr_mc.md (MCN samples
+# per cell and corner, one ngspice session each; not in 'make test', which
+# runs mc-small: 4 samples must all be measured and differ)
+MCN        ?= 200
+MCSEED     ?= 1
+define MC_RULES
+$(B)/mc/$(1).$(2).dat: $(B)/$(1)/$(1).rc.spice cells/$(1)/$(1).tcl char/mc.tcl char/bench.tcl
+	@mkdir -p $(B)/mc
+	@set -o pipefail; env OMP_NUM_THREADS=1 tclsh char/mc.tcl job cells/$(1)/$(1).tcl $(B)/$(1)/$(1).rc.spice $(2) $(MCN) $(MCSEED) \
+	    $(B)/mc/$(1)_$(2) $$@ < /dev/null 2>&1 | tee $(B)/mc/$(1).$(2).log
+endef
+$(foreach c,$(NDRCELLS),$(foreach k,tt ss,$(eval $(call MC_RULES,$(c),$(k)))))
+.PHONY: mc
+mc: $(foreach c,$(NDRCELLS),$(foreach k,tt ss,$(B)/mc/$(c).$(k).dat))
+	@tclsh char/mc.tcl report reports/ndr_mc.md $^
+	@echo "reports/ndr_mc.md written ($(MCN) samples per cell and corner)"
+$(R)/mc-small.res: $(B)/sky130_eh_sc_hd__th22ndr_1/sky130_eh_sc_hd__th22ndr_1.rc.spice char/mc.tcl char/bench.tcl verify/check.tcl
+	@$(STAGE) "mc-small th22ndr_1" $(B)/mc_small.log tclsh verify/check.tcl mc-small $@ cell=sky130_eh_sc_hd__th22ndr_1 corner=tt n=4 \
+	    spec=cells/sky130_eh_sc_hd__th22ndr_1/sky130_eh_sc_hd__th22ndr_1.tcl \
+	    netlist=$(B)/sky130_eh_sc_hd__th22ndr_1/sky130_eh_sc_hd__th22ndr_1.rc.spice dir=$(B)/mc_small
+$(R)/damage.mc_no_mismatch.res: $(B)/sky130_eh_sc_hd__th22ndr_1/sky130_eh_sc_hd__th22ndr_1.rc.spice
+
+NDRRES     := $(foreach c,$(NDRCELLS),$(foreach k,tt ss,$(R)/$(c).ndr-sweep-$(k).res $(R)/$(c).ndr-levels-$(k).res)) $(if $(NDRCELLS),$(R)/mc-small.res)
+# the damage cases simulate copies of th22ndr_1's extracted netlist
+$(R)/damage.ndr_sweep_no_peak.res $(R)/damage.ndr_levels_strong_pfets.res: $(B)/sky130_eh_sc_hd__th22ndr_1/sky130_eh_sc_hd__th22ndr_1.rc.spice
+
 # ---- library views ---------------------------------------------------------
 $(B)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) tcl/merge_lef.tcl $(CELLLIST)
 	@$(STAGE) "merge LEF" $(B)/merge_lef.log tclsh tcl/merge_lef.tcl $@ $(filter %.lef,$^)
@@ -169,7 +211,8 @@ $(R)/damage.lib_converge_chgtol.res: $(B)/sky130_eh_sc_hd__th22_1/sky130_eh_sc_h
 
 # every Liberty check (also in 'make test'; 'make libtest' runs them alone)
 LIBTESTRES := $(LIBERTYRES) $(foreach c,$(LIBCELLS),$(foreach k,$(LIBCHECKS),$(R)/$(c).$(k).res)) \
-              $(foreach c,$(CONVCELLS),$(R)/$(c).lib-converge-tt.res) $(R)/kit-compare-same.res
+              $(foreach c,$(CONVCELLS),$(R)/$(c).lib-converge-tt.res) $(R)/kit-compare-same.res \
+              $(if $(NDRCELLS),$(R)/ndr-compare-same.res)
 .PHONY: libtest
 libtest:
 	@$(MAKE) --no-print-directory -k -j$(NPROC) $(LIBTESTRES) $(R)/damage.liberty_delay_halved.res $(R)/damage.lib_converge_chgtol.res; \
@@ -201,12 +244,31 @@ $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),$(eval $(call COMPARE_RULES,$(c),
 CMPDATS    := $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),$(B)/compare/$(c).$(k).dat))
 $(B)/kit_compare.md: $(CMPDATS) $(CMPSRC)
 	@tclsh char/compare.tcl report $@ $(CMPDATS)
+# MOS-NDR cells: power against cycle rate, with our cell of the same function
+# (th22ndr_1 -> th22_1) and the kit composite
+STATICOF   = $(subst ndr_,_,$(1))
+define POWER_RULES
+$(B)/compare/$(1).power.$(2).dat: $(B)/$(1)/$(1).rc.spice $(B)/$(call STATICOF,$(1))/$(call STATICOF,$(1)).rc.spice $(KITNETS) $(CMPSRC)
+	@mkdir -p $(B)/compare
+	@set -o pipefail; env OMP_NUM_THREADS=1 tclsh char/compare.tcl power cells/$(1)/$(1).tcl $(B)/$(1)/$(1).rc.spice \
+	    cells/$(call STATICOF,$(1))/$(call STATICOF,$(1)).tcl $(B)/$(call STATICOF,$(1))/$(call STATICOF,$(1)).rc.spice \
+	    $(2) $$@ $(B)/compare/$(1)_power_$(2) $(KITDIR) < /dev/null 2>&1 > $(B)/compare/$(1).power.$(2).log || \
+	    { tail -20 $(B)/compare/$(1).power.$(2).log; exit 1; }
+	@grep -h "power W" $(B)/compare/$(1).power.$(2).log
+endef
+$(foreach c,$(NDRCELLS),$(foreach k,$(CORNERS),$(eval $(call POWER_RULES,$(c),$(k)))))
+PWRDATS    := $(foreach c,$(NDRCELLS),$(foreach k,$(CORNERS),$(B)/compare/$(c).power.$(k).dat))
+$(B)/ndr_compare.md: $(PWRDATS) $(CMPSRC)
+	@tclsh char/compare.tcl ndrreport $@ $(PWRDATS)
+$(R)/ndr-compare-same.res: $(B)/ndr_compare.md reports/ndr_compare.md
+	@tclsh verify/check.tcl same $@ committed=reports/ndr_compare.md built=$(B)/ndr_compare.md > /dev/null
 $(R)/kit-compare-same.res: $(B)/kit_compare.md reports/kit_compare.md
 	@tclsh verify/check.tcl same $@ committed=reports/kit_compare.md built=$(B)/kit_compare.md > /dev/null
 .PHONY: compare
-compare: $(B)/kit_compare.md
+compare: $(B)/kit_compare.md $(B)/ndr_compare.md
 	@cp $(B)/kit_compare.md reports/kit_compare.md
-	@echo "reports/kit_compare.md written"
+	@cp $(B)/ndr_compare.md reports/ndr_compare.md
+	@echo "reports/kit_compare.md and reports/ndr_compare.md written"
 
 # ---- datasheets (issue 4) -----------------------------------------------------
 # One page per cell from its file and the committed Liberty, and a layout
@@ -214,9 +276,10 @@ compare: $(B)/kit_compare.md
 # requires the committed pages equal to the regenerated ones).
 DSDIR      := $(B)/datasheets
 DSLIBS     := lib/$(LIBNAME_tt).lib lib/$(LIBNAME_ss).lib
-$(DSDIR)/README.md: $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) $(DSLIBS) tools/datasheet.tcl char/liberty.tcl char/kitcomp.tcl $(CELLLIST)
+$(DSDIR)/README.md: $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) $(DSLIBS) tools/datasheet.tcl char/liberty.tcl char/kitcomp.tcl \
+                    $(foreach c,$(NDRCELLS),$(foreach k,$(CORNERS),$(B)/$(c)/ndr/iv_$(k).txt)) $(CELLLIST)
 	@mkdir -p $(DSDIR)
-	@tclsh tools/datasheet.tcl $(DSDIR) $(DSLIBS) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+	@tclsh tools/datasheet.tcl $(DSDIR) $(DSLIBS) $(B) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 $(foreach c,$(CELLS),$(DSDIR)/$(c).md): $(DSDIR)/README.md ;
 define PNG_RULES
 $(DSDIR)/$(1).png: $(B)/$(1)/$(1).gds verify/render.py
@@ -229,8 +292,17 @@ $(R)/datasheets-same.res: $(DSDIR)/README.md $(wildcard docs/datasheets/*.md) ve
 	    files="README.md $(foreach c,$(CELLS),$(c).md)" > /dev/null
 # the damage case edits a copy of the committed pages against these
 $(R)/damage.datasheet_edited.res: $(DSDIR)/README.md
+# an MOS-NDR cell's load I(V) plot
+define IVPNG_RULES
+$(DSDIR)/$(1)_iv.png: $(foreach k,$(CORNERS),$(B)/$(1)/ndr/iv_$(k).txt) verify/plot.py
+	@mkdir -p $(DSDIR)
+	@klayout -b -r verify/plot.py -rd out=$$@ -rd title="$(1): MOS-NDR load I(V), extracted" \
+	    -rd xlabel="V(yb) V" -rd ylabel="I uA" -rd yscale=1e6 \
+	    -rd curves="$(foreach k,$(CORNERS),$(k)=$(B)/$(1)/ndr/iv_$(k).txt)" -rd px=600
+endef
+$(foreach c,$(NDRCELLS),$(eval $(call IVPNG_RULES,$(c))))
 .PHONY: datasheets
-datasheets: $(DSDIR)/README.md $(foreach c,$(CELLS),$(DSDIR)/$(c).png)
+datasheets: $(DSDIR)/README.md $(foreach c,$(CELLS),$(DSDIR)/$(c).png) $(foreach c,$(NDRCELLS),$(DSDIR)/$(c)_iv.png)
 	@mkdir -p docs/datasheets
 	@cp $(DSDIR)/*.md $(DSDIR)/*.png docs/datasheets/
 	@echo "docs/datasheets/ updated"
@@ -251,13 +323,13 @@ $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(
 	@$(STAGE) "functions vs the gate table" $(B)/functions.log tclsh tests/functions.tcl $@ tests/cases/ncl_gates.txt $(filter cells/%,$^)
 
 LIBRES    := $(R)/functions.res $(R)/datasheets-same.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
-checks: $(CELLRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
+checks: $(CELLRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 NPROC     := $(shell nproc)
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
-	 tclsh tests/summary.tcl $(R) $(CELLRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
+	 tclsh tests/summary.tcl $(R) $(CELLRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 report: 
 	@tclsh tools/report.tcl reports/cells.md $(R) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) > /dev/null

@@ -45,11 +45,12 @@ proc bench::ports {spec} {
     return $l
 }
 
-proc bench::header {corner} {
+# variant mm: the corner's mismatch section (<lib>_mm, Monte Carlo)
+proc bench::header {corner {variant ""}} {
     variable models
     set c [bench::corner $corner]
     set s "* ever-hold bench, corner $corner\n"
-    append s ".lib \"$models\" [dict get $c lib]\n"
+    append s ".lib \"$models\" [dict get $c lib][expr {$variant eq "mm" ? "_mm" : ""}]\n"
     append s ".temp [dict get $c temp]\n"
     # one thread: ngspice sets its OpenMP threads itself (OMP_NUM_THREADS is
     # ignored), and under make -j the second thread spins on the core of
@@ -156,7 +157,12 @@ proc bench::walkdeck {corner cells deck} {
 # run ngspice in batch; returns dict of measurement -> value
 proc bench::run {deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+    # (in the deck's folder: model warnings, bsim4v5.out, land there)
+    set here [pwd]
+    cd [file dirname $deck]
+    set rc [catch {exec ngspice -b [file normalize [file join $here $deck]] > [file normalize [file join $here $log]] 2>@1} err]
+    cd $here
+    if {$rc} {
         # ngspice returns non-zero on some warnings; the measurements decide
     }
     set fh [open $log]
@@ -235,9 +241,11 @@ proc bench::fmtvals {vals} {
 # Conventions (the kit's Liberty): delays input 50 % to output 50 %,
 # transitions 20-80 %, the table's input slew is the 20-80 % time of a linear
 # ramp (0-100 % = slew / 0.6). Energies: rise = E(VDD) - C_load VDD^2, fall =
-# E(VDD) over the step (the load's energy is the tool's switching power; the
-# leakage over a step, pA x ns, is below the printed resolution). Leakage:
-# supply current of each held state after leakhold (gear: equals .op).
+# E(VDD) over the step (the load's energy is the tool's switching power),
+# each less the static power the step ends with times the step (that is the
+# new state's leakage: pA x ns for CMOS cells, tens of uA for MOS-NDR ones).
+# Leakage: supply current of each held state after leakhold (gear: equals
+# .op).
 
 namespace eval bench {
     variable kitlib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
@@ -426,6 +434,8 @@ proc bench::measlines {spec plan run vdd c} {
         foreach q [expr {$full ? {1 2 3 4 5 7 8 9} : {1 2 3 4 5}}] {
             if {$q > 1} {
                 append cmd "meas tran ${m}y$q FIND v(Y$x) AT=[format %.6e [expr {$q * $per - $e}]]\n"
+                # the supply current the step ends with (its static part)
+                append cmd "meas tran ${m}j$q FIND i(VDD$x) AT=[format %.6e [expr {$q * $per - $e}]]\n"
             }
             append cmd "meas tran ${m}s$q FIND v(qs$x) AT=[lindex $t $q]\n"
             foreach pi $ins {
@@ -440,21 +450,105 @@ proc bench::measlines {spec plan run vdd c} {
     return $cmd
 }
 
+# DC sweep of an MOS-NDR cell's load alone: every input high (the input
+# pfets off), a source forcing the cell's internal node 'node' from 0 to VDD;
+# returns {v i} pairs, i the current the load sinks from the node. The
+# extracted netlist of the whole cell is used: the load's devices, its bias
+# and the output inverter (its sense stage) as laid out.
+proc bench::ivsweep {corner name netlist spec node dir {step 0.005}} {
+    file mkdir $dir
+    set c [bench::corner $corner]
+    set vdd [dict get $c vdd]
+    set s [bench::header $corner]
+    append s ".include \"$netlist\"\n"
+    set conn {}
+    foreach p [bench::ports $spec] {
+        switch $p {
+            VGND - VNB {lappend conn 0}
+            Y {lappend conn Y0}
+            default {lappend conn vdd}
+        }
+    }
+    append s "X0 [join $conn { }] $name\n"
+    append s "VF x0.$node 0 0\n"
+    set data [file normalize [file join $dir iv_$corner.txt]]
+    append s ".control\nset noaskquit\ndc VF 0 $vdd $step\nwrdata $data -i(VF) v(Y0)\nquit\n.endc\n.end\n"
+    set deck [file join $dir iv_$corner.sp]
+    set fh [open $deck w]; puts -nonewline $fh $s; close $fh
+    set here [pwd]
+    cd $dir
+    catch {exec ngspice -b [file normalize [file join $here $deck]] > [file normalize [file join $here $dir iv_$corner.log]] 2>@1}
+    cd $here
+    if {![file exists $data]} {error "$name: DC sweep gave no data (see [file join $dir iv_$corner.log])"}
+    set fh [open $data]
+    set out {}
+    foreach line [split [read $fh] \n] {
+        # wrdata: v, i, v, Y
+        if {[llength $line] >= 4} {lappend out [list [lindex $line 0] [lindex $line 1] [lindex $line 3]]}
+    }
+    close $fh
+    return $out
+}
+
+# The output inverter's unity-gain points from the sweep's Y(V) (the third
+# element of each ivsweep pair): {vil vih}, the inputs where dY/dV = -1
+proc bench::unitygain {iv} {
+    set vil ""
+    set vih ""
+    for {set k 1} {$k < [llength $iv]} {incr k} {
+        lassign [lindex $iv [expr {$k - 1}]] v0 - y0
+        lassign [lindex $iv $k] v1 - y1
+        set g [expr {($y1 - $y0) / ($v1 - $v0)}]
+        if {$vil eq "" && $g <= -1} {set vil $v0}
+        if {$vil ne "" && $g <= -1} {set vih $v1}
+    }
+    if {$vil eq ""} {error "the sweep's output never has a gain of -1"}
+    return [list $vil $vih]
+}
+
+# Peak and valley of an I(V) curve: the peak is the largest current before
+# the curve's deepest fall, the valley the smallest after it. Returns a dict
+# ip vp iv vv pvcr (pvcr 1 and vp = vv when the curve never falls)
+proc bench::peakvalley {iv} {
+    set n [llength $iv]
+    set ip 0; set vp 0; set best -1
+    set bestdrop 0; set peakat 0
+    # running maximum; the deepest fall below it decides the peak
+    set mi 0
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lindex $iv $k] v i
+        if {$i > [lindex $iv $mi 1]} {set mi $k}
+        set drop [expr {[lindex $iv $mi 1] - $i}]
+        if {$drop > $bestdrop} {set bestdrop $drop; set peakat $mi}
+    }
+    lassign [lindex $iv $peakat] vp ip
+    set vk $peakat
+    for {set k $peakat} {$k < $n} {incr k} {
+        if {[lindex $iv $k 1] < [lindex $iv $vk 1]} {set vk $k}
+    }
+    lassign [lindex $iv $vk] vv iv_
+    set pvcr [expr {$iv_ > 0 ? $ip / $iv_ : 0}]
+    return [dict create ip $ip vp $vp iv $iv_ vv $vv pvcr $pvcr]
+}
+
 # One job: every arc of one cell at one corner, at every grid point.
 # grid: {slews loads}. Returns a dict:
 #   arc,<pin>,<slewidx>,<loadidx> -> {dr tr df tf er ef cr cf}
 #   nonsw,<pin>,<slewidx> -> {er ef}    leak,<i> -> {high y watts}
 # ONE ngspice session (models loaded once): a control loop of transients,
 # one per grid point, nin instances each (instance k: the arcs of input k).
-proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1}} {
-    return [dict get [bench::charrunmany $corner [list [list $name $netlist]] $spec $grid $dir $progress $leak] $name]
+# probe: an internal node whose level each leakage state also reports
+# (leak,<i> gets a fourth element)
+proc bench::charrun {corner name netlist spec grid dir {progress ""} {leak 1} {probe ""}} {
+    return [dict get [bench::charrunmany $corner [list [list $name $netlist]] $spec $grid $dir $progress $leak $probe] $name]
 }
 
 # The same for several cells of one function (cells: {name netlist} ...),
 # side by side in the same transients (the kit comparison): returns
 # name -> the dict above, plus per input p: cycle,<p>,<slewidx>,<loadidx> ->
-# {supply energy, input energy} of the NULL -> DATA -> NULL cycle of p's arcs
-proc bench::charrunmany {corner cells spec grid dir {progress ""} {leak 1}} {
+# {supply energy less static, input energy, supply energy} of the
+# NULL -> DATA -> NULL cycle of p's arcs (steps 1-4)
+proc bench::charrunmany {corner cells spec grid dir {progress ""} {leak 1} {probe ""}} {
     variable leakhold
     variable stepdiv
     variable chgtol
@@ -489,12 +583,16 @@ proc bench::charrunmany {corner cells spec grid dir {progress ""} {leak 1}} {
         # charge meters: the supply's and every input's current integrated
         # on 1 pF by the solver itself (v = q / 1 pF; the same integration
         # as every device charge, where sampling the currents and summing
-        # them afterwards misread small charges by 5-10 %)
-        append s "FQS$x 0 qs$x VDD$x 1\nCQS$x qs$x 0 1p\nRQS$x qs$x 0 1e9\n"
+        # them afterwards misread small charges by 5-10 %). No DC path: the
+        # operating point holds them at 0 (.ic), whatever current flows at
+        # DC (a resistor to ground would put an MOS-NDR cell's static
+        # 20 uA x R on the node)
+        append s "FQS$x 0 qs$x VDD$x 1\nCQS$x qs$x 0 1p\n.ic v(qs$x)=0\n"
         lappend sv v(Y$x) i(VDD$x) v(qs$x)
+        if {$probe ne ""} {lappend sv v(x$x.$probe)}
         foreach p $ins {
             append s "V$p$x $p$x 0 PWL(0 0 1 0)\n"
-            append s "FQI${x}_$p 0 qi${x}_$p V$p$x 1\nCQI${x}_$p qi${x}_$p 0 1p\nRQI${x}_$p qi${x}_$p 0 1e9\n"
+            append s "FQI${x}_$p 0 qi${x}_$p V$p$x 1\nCQI${x}_$p qi${x}_$p 0 1p\n.ic v(qi${x}_$p)=0\n"
             lappend sv v($p$x) v(qi${x}_$p)
         }
     }
@@ -502,11 +600,20 @@ proc bench::charrunmany {corner cells spec grid dir {progress ""} {leak 1}} {
     append s ".control\nset noaskquit\nsave [join $sv { }]\n"
     set runs {}
     set r 0
+    # grid {slews loads}, or {slews {load} periods}: the step periods given
+    # (a cycle of the arc walk at a chosen rate) take the loads' place as j
+    set periods [lindex $grid 2]
+    set nj [expr {[llength $periods] ? [llength $periods] : [llength $loads]}]
     for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
+        for {set j 0} {$j < $nj} {incr j} {
             set ramp [expr {[lindex $slews $i] / 0.6}]
-            set load [lindex $loads $j]
-            set per [bench::period $ramp $load]
+            if {[llength $periods]} {
+                set load [lindex $loads 0]
+                set per [lindex $periods $j]
+            } else {
+                set load [lindex $loads $j]
+                set per [bench::period $ramp $load]
+            }
             # the no-switch steps 5-9 (input internal power) are measured at
             # the smallest load only: other runs stop after the reset arc
             set full [expr {$j == 0}]
@@ -562,6 +669,7 @@ proc bench::charrunmany {corner cells spec grid dir {progress ""} {leak 1}} {
             if {[lindex [split $x _] 1] >= [llength $grp]} continue
             append s "meas tran k${lr}x${x}i FIND i(VDD$x) AT=$tz\n"
             append s "meas tran k${lr}x${x}y FIND v(Y$x) AT=$tz\n"
+            if {$probe ne ""} {append s "meas tran k${lr}x${x}p FIND v(x$x.$probe) AT=$tz\n"}
         }
         append s "echo \"PROGRESS leak$lr\"\ndestroy all\n"
         incr lr
@@ -605,7 +713,7 @@ proc bench::charrunmany {corner cells spec grid dir {progress ""} {leak 1}} {
     }
     set out {}
     for {set c 0} {$c < [llength $cells]} {incr c} {
-        if {[catch {bench::charcollect $res $runs $plan $spec $grid $vdd $states $nin $c} d]} {
+        if {[catch {bench::charcollect $res $runs $plan $spec $grid $vdd $states $nin $c [expr {$probe ne ""}]} d]} {
             error "[lindex $cells $c 0]: $d"
         }
         dict set out [lindex $cells $c 0] $d
@@ -620,7 +728,7 @@ proc bench::need {res key} {
     return [dict get $res $key]
 }
 
-proc bench::charcollect {res runs plan spec grid vdd states nin c} {
+proc bench::charcollect {res runs plan spec grid vdd states nin c {probe 0}} {
     lassign $grid slews loads
     set ins [ncl::inputs $spec]
     set out {}
@@ -653,21 +761,26 @@ proc bench::charcollect {res runs plan spec grid vdd states nin c} {
                 set sq($q) [expr {1e-12 * [bench::need $res ${m}s$q]}]
                 set iq($q) [expr {1e-12 * [bench::need $res ${m}i${p}_$q]}]
             }
-            set er [expr {-$vdd * ($sq(3) - $sq(2)) - $load * $vdd * $vdd}]
-            set ef [expr {-$vdd * ($sq(5) - $sq(4))}]
+            # static power at the end of each step (the new state's leakage;
+            # an MOS-NDR cell draws tens of uA there): not the transition's
+            foreach q {2 3 4 5} {set ps($q) [expr {-$vdd * [bench::need $res ${m}j$q]}]}
+            set er [expr {-$vdd * ($sq(3) - $sq(2)) - $ps(3) * $per - $load * $vdd * $vdd}]
+            set ef [expr {-$vdd * ($sq(5) - $sq(4)) - $ps(5) * $per}]
             set cr [expr {-($iq(3) - $iq(2)) / $vdd}]
             set cf [expr {($iq(5) - $iq(4)) / $vdd}]
             dict set out arc,$p,$i,$j [list $dr $tr $df $tf $er $ef $cr $cf]
             # the NULL -> DATA -> NULL cycle (steps 1-4): energy from the
-            # cell's supply, and from the input drivers: VDD x the charge
-            # they deliver while the inputs rise (steps 1-2)
-            set es [expr {-$vdd * ($sq(5) - $sq(1))}]
+            # cell's supply (less each step's closing static power), and
+            # from the input drivers: VDD x the charge they deliver while
+            # the inputs rise (steps 1-2)
+            set eraw [expr {-$vdd * ($sq(5) - $sq(1))}]
+            set es [expr {$eraw - ($ps(2) + $ps(3) + $ps(4) + $ps(5)) * $per}]
             set ei 0.0
             foreach pi $ins {
                 set d [expr {1e-12 * ([bench::need $res ${m}i${pi}_3] - [bench::need $res ${m}i${pi}_1])}]
                 set ei [expr {$ei - $vdd * $d}]
             }
-            dict set out cycle,$p,$i,$j [list $es $ei]
+            dict set out cycle,$p,$i,$j [list $es $ei $eraw]
             if {$full && [llength [dict get $arc nonsw]]} {
                 set y [lindex [dict get $arc nonsw] 2]
                 set ymax [bench::need $res ${m}ymax]
@@ -675,8 +788,8 @@ proc bench::charcollect {res runs plan spec grid vdd states nin c} {
                 if {$y && $ymin < 0.9 * $vdd || !$y && $ymax > 0.1 * $vdd} {
                     lappend bad "$p point $i,$j: Y moved while $p toggled (min $ymin max $ymax)"
                 }
-                set nr [expr {-$vdd * 1e-12 * ([bench::need $res ${m}s8] - [bench::need $res ${m}s7])}]
-                set nf [expr {-$vdd * 1e-12 * ([bench::need $res ${m}s9] - [bench::need $res ${m}s8])}]
+                set nr [expr {-$vdd * 1e-12 * ([bench::need $res ${m}s8] - [bench::need $res ${m}s7]) + $vdd * [bench::need $res ${m}j8] * $per}]
+                set nf [expr {-$vdd * 1e-12 * ([bench::need $res ${m}s9] - [bench::need $res ${m}s8]) + $vdd * [bench::need $res ${m}j9] * $per}]
                 dict set out nonsw,$p,$i [list $nr $nf]
             }
         }
@@ -692,6 +805,7 @@ proc bench::charcollect {res runs plan spec grid vdd states nin c} {
             lappend bad "leakage state [lindex $st 0] y=[lindex $st 1]: Y=[format %.3f $y]"
         }
         dict set out leak,$u [list {*}$st [expr {-$i * $vdd}]]
+        if {$probe} {dict lappend out leak,$u [bench::need $res k${lr}x${c}_${k}p]}
         incr u
     }
     if {[llength $bad]} {error "characterization walk wrong:\n  [join [lrange $bad 0 19] "\n  "]"}

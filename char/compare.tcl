@@ -7,6 +7,12 @@
 #       dict (ours, kit, slew, load) to OUT.dat; progress and a summary
 #   tclsh char/compare.tcl report OUT.md DAT ...
 #       reports/kit_compare.md: area, delay, energy per cycle, leakage, ratios
+#   tclsh char/compare.tcl power CELLFILE NETLIST STATICFILE STATICNETLIST CORNER OUT.dat DIR KITDIR
+#       an MOS-NDR cell, our static/semi-static cell of the same function and
+#       the kit composite in the same transients, cycling NULL -> DATA -> NULL
+#       at a sweep of rates: average power against frequency
+#   tclsh char/compare.tcl ndrreport OUT.md DAT ...
+#       reports/ndr_compare.md
 #
 # Operating point: input slew = the kit's middle table slew (index 3 of the
 # or2 indices, 0.1225 ns 20-80 %); load FO4-like = 4 x the input capacitance
@@ -68,21 +74,7 @@ proc compare::job {cellfile netlist corner out dir kitdir all} {
     set comp [kitcomp::get $suffix]
     set k [expr {[lsearch -exact $all $name] + 1}]
     set tag "\[compare $k/[llength $all] $name $corner\]"
-    file mkdir $dir
-    # the composite as a subcircuit with our ports
-    set nets {}
-    set inc ""
-    foreach kc [lsort -unique [lmap i [dict get $comp insts] {lindex $i 0}]] {
-        set f [file normalize [file join $kitdir sky130_fd_sc_hd__$kc.rc.spice]]
-        if {![file exists $f]} {error "$name: kit netlist $f missing"}
-        dict set nets $kc $f
-        append inc ".include \"$f\"\n"
-    }
-    set kname kit_$suffix
-    set kfile [file join $dir $kname.spice]
-    set fh [open $kfile w]
-    puts -nonewline $fh "* $name's kit composite: [dict get $comp desc]\n$inc[kitcomp::wrapper $kname $suffix [bench::ports $spec] $nets]"
-    close $fh
+    lassign [compare::kitfile $spec $dir $kitdir] kname kfile -
     lassign [compare::oppoint $corner] slew load
     puts [format "%s ours vs %s, slew %.4f ns, load %.2f fF (4 x inv_1 A)" $tag [dict get $comp desc] [expr {$slew * 1e9}] [expr {$load * 1e15}]]
     set d [bench::charrunmany $corner [list [list $name [file normalize $netlist]] [list $kname [file normalize $kfile]]] \
@@ -171,6 +163,135 @@ proc compare::report {out dats} {
     lib::write $out $s
 }
 
+# the composite of a cell as a subcircuit file in dir (our port order)
+proc compare::kitfile {spec dir kitdir} {
+    set name [dict get $spec name]
+    set suffix [compare::suffix $name]
+    set comp [kitcomp::get $suffix]
+    set nets {}
+    set inc ""
+    foreach kc [lsort -unique [lmap i [dict get $comp insts] {lindex $i 0}]] {
+        set f [file normalize [file join $kitdir sky130_fd_sc_hd__$kc.rc.spice]]
+        if {![file exists $f]} {error "$name: kit netlist $f missing"}
+        dict set nets $kc $f
+        append inc ".include \"$f\"\n"
+    }
+    set kname kit_$suffix
+    set kfile [file normalize [file join $dir $kname.spice]]
+    file mkdir $dir
+    set fh [open $kfile w]
+    puts -nonewline $fh "* $name's kit composite: [dict get $comp desc]\n$inc[kitcomp::wrapper $kname $suffix [bench::ports $spec] $nets]"
+    close $fh
+    return [list $kname $kfile [dict get $comp desc]]
+}
+
+# cycle rates of the power sweep (NULL -> DATA -> NULL cycles per second)
+set compare::freqs {1e6 3e6 1e7 3e7 1e8}
+
+proc compare::power {cellfile netlist sfile snetlist corner out dir kitdir} {
+    set spec [cellspec::load $cellfile]
+    set name [dict get $spec name]
+    set sname [dict get [cellspec::load $sfile] name]
+    lassign [compare::kitfile $spec $dir $kitdir] kname kfile desc
+    lassign [compare::oppoint $corner] slew load
+    set cells [list [list $name [file normalize $netlist]] [list $sname [file normalize $snetlist]] [list $kname $kfile]]
+    set tag "\[power $name $corner\]"
+    # the fastest rates may be too fast for a cell (its walk then fails):
+    # drop them one by one
+    set fs $compare::freqs
+    while {[llength $fs]} {
+        set pers [lmap f $fs {expr {1.0 / (4 * $f)}}]
+        puts "$tag [llength $fs] rates, [format %.0f [expr {[lindex $fs 0] / 1e6}]]-[format %.0f [expr {[lindex $fs end] / 1e6}]] MHz, $name vs $sname vs $desc"
+        if {![catch {bench::charrunmany $corner $cells $spec [list [list $slew] [list $load] $pers] $dir $tag 1} d]} break
+        puts "$tag [format %.0f [expr {[lindex $fs end] / 1e6}]] MHz too fast: [lindex [split $d \n] 0]"
+        set fs [lrange $fs 0 end-1]
+    }
+    if {![llength $fs]} {error "$name: no rate works"}
+    set res [dict create slew $slew load $load freqs $fs names [list $name $sname $kname] desc $desc data $d]
+    lib::write $out "$res\n"
+    foreach c [list $name $sname $kname] {
+        set p [lindex [ncl::inputs $spec] 0]
+        set row {}
+        for {set j 0} {$j < [llength $fs]} {incr j} {
+            lassign [dict get $d $c cycle,$p,0,$j] es ei eraw
+            lappend row [format %.3g [expr {($eraw + $ei) * [lindex $fs $j]}]]
+        }
+        puts "$tag $c: power W at [join [lmap f $fs {format %.0fMHz [expr {$f / 1e6}]}] { }]: $row"
+    }
+}
+
+proc compare::ndrreport {out dats} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set kit [compare::kitlib tt]
+    set s "# MOS-NDR cells against our static/semi-static cells and the kit composites\n\n"
+    append s "Generated by `char/compare.tcl` (`make compare`). For each MOS-NDR cell, three circuits run side by side in the\n"
+    append s "same ngspice transients, all from Magic-extracted R+C netlists: the MOS-NDR cell, our cell of the same function,\n"
+    append s "and its kit composite (`char/kitcomp.tcl`). The first input's arc walk (NULL → DATA → NULL: the other inputs\n"
+    append s "rise, the input sets Y, the others fall, the input resets Y) is repeated as one cycle of four equal steps at each\n"
+    append s "rate, with the same input ramps (slew 0.1225 ns) into an FO4-like load (4 × kit inv_1 A).\n\n"
+    append s "- power = (supply energy + input drivers' energy) of one cycle × rate: static current included.\n"
+    append s "- delay: set ↑ / reset ↓, input 50 % to Y 50 %, at the slowest rate.\n"
+    append s "- static: mean supply power over every state the gate can hold (the Liberty's cell_leakage_power).\n"
+    append s "- crossover: the rate above which the MOS-NDR cell draws less power than the other circuit (log-linear\n"
+    append s "  interpolation between swept rates); \"none\" when it never does within the sweep.\n\n"
+    foreach f [lsort $dats] {
+        regexp {([^/]+)\.power\.(tt|ss)\.dat$} $f -> name corner
+        set fh [open $f]; set r [read $fh]; close $fh
+        lassign [dict get $r names] nd st kn
+        set d [dict get $r data]
+        set fs [dict get $r freqs]
+        set spec [cellspec::load [file join $root cells $nd $nd.tcl]]
+        set sspec [cellspec::load [file join $root cells $st $st.tcl]]
+        set p [lindex [ncl::inputs $spec] 0]
+        set comp [kitcomp::get [compare::suffix $nd]]
+        set akit 0.0
+        set nkit 0
+        foreach i [dict get $comp insts] {
+            set akit [expr {$akit + [compare::kitvalue $kit sky130_fd_sc_hd__[lindex $i 0] area]}]
+        }
+        set rows [list [list $nd [expr {[dict get $spec sites] * 0.46 * 2.72}] [dict size [dict get $spec devices]]] \
+                       [list $st [expr {[dict get $sspec sites] * 0.46 * 2.72}] [dict size [dict get $sspec devices]]] \
+                       [list "kit: [dict get $r desc]" $akit "–"]]
+        append s "## $nd, [expr {$corner eq "tt" ? "tt_025C_1v80" : "ss_100C_1v60"}]\n\n"
+        append s "| circuit | area um² | transistors | delay ↑ ps | delay ↓ ps | static µW | [join [lmap f $fs {format "%g MHz µW" [expr {$f / 1e6}]}] { | }] |\n"
+        append s "|---|---|---|---|---|---|[string repeat ---| [llength $fs]]\n"
+        set power {}
+        foreach c [list $nd $st $kn] row $rows {
+            lassign $row label area nt
+            lassign [dict get $d $c arc,$p,0,0] dr - df
+            set lk 0.0; set n 0
+            dict for {k v} [dict get $d $c] {if {[string match leak,* $k]} {set lk [expr {$lk + [lindex $v 2]}]; incr n}}
+            set pw {}
+            for {set j 0} {$j < [llength $fs]} {incr j} {
+                lassign [dict get $d $c cycle,$p,0,$j] es ei eraw
+                lappend pw [expr {($eraw + $ei) * [lindex $fs $j]}]
+            }
+            dict set power $c $pw
+            append s [format "| %s | %.2f | %s | %.0f | %.0f | %.3g | %s |\n" $label $area $nt [expr {$dr * 1e12}] [expr {$df * 1e12}] \
+                [expr {$lk / $n * 1e6}] [join [lmap w $pw {format %.3f [expr {$w * 1e6}]}] { | }]]
+        }
+        append s "\n"
+        foreach other [list $st $kn] label [list $st "the kit composite"] {
+            set a [dict get $power $nd]
+            set b [dict get $power $other]
+            set cross "none within [format %g [expr {[lindex $fs end] / 1e6}]] MHz"
+            for {set j 1} {$j < [llength $fs]} {incr j} {
+                set d0 [expr {[lindex $a [expr {$j - 1}]] - [lindex $b [expr {$j - 1}]]}]
+                set d1 [expr {[lindex $a $j] - [lindex $b $j]}]
+                if {$d0 > 0 && $d1 <= 0} {
+                    set l0 [expr {log([lindex $fs [expr {$j - 1}]])}]
+                    set l1 [expr {log([lindex $fs $j])}]
+                    set cross [format "%.0f MHz" [expr {exp($l0 + ($l1 - $l0) * $d0 / ($d0 - $d1)) / 1e6}]]
+                    break
+                }
+            }
+            if {[lindex $a 0] <= [lindex $b 0]} {set cross "below it already at the slowest rate"}
+            append s "Crossover against $label: $cross.\n\n"
+        }
+    }
+    lib::write $out $s
+}
+
 # ---- main ------------------------------------------------------------------
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     switch [lindex $argv 0] {
@@ -180,6 +301,13 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         }
         report {
             compare::report [lindex $argv 1] [lrange $argv 2 end]
+        }
+        power {
+            lassign $argv - cellfile netlist sfile snetlist corner out dir kitdir
+            compare::power $cellfile $netlist $sfile $snetlist $corner $out $dir $kitdir
+        }
+        ndrreport {
+            compare::ndrreport [lindex $argv 1] [lrange $argv 2 end]
         }
         default {error "usage: compare.tcl job|report ..."}
     }

@@ -23,6 +23,10 @@ namespace eval kitcomp {
         th13_1   {desc "or3_1"                  insts {{or3_1  {A A B B C C X Y}}}}
         th22_1   {desc "maj3_1, Y fed back"     insts {{maj3_1 {A A B B C Y X Y}}}}
         th22_2   {desc "maj3_2, Y fed back"     insts {{maj3_2 {A A B B C Y X Y}}}}
+        th22ndr_1 {desc "maj3_1, Y fed back"    insts {{maj3_1 {A A B B C Y X Y}}}}
+        th44ndr_1 {desc "and4 + or4 + a21o"     insts {{and4_1 {A A B B C C D D X s}}
+                                                       {or4_1  {A A B B C C D D X o}}
+                                                       {a21o_1 {A1 Y A2 o B1 s X Y}}}}
         th23_1   {desc "maj3 + or3 + a21o"      insts {{maj3_1 {A A B B C C X s}}
                                                        {or3_1  {A A B B C C X o}}
                                                        {a21o_1 {A1 Y A2 o B1 s X Y}}}}

@@ -184,6 +184,42 @@ module sky130_eh_sc_hd__th22_2 (
     /* verilator lint_on SPECIFYIGN */
 endmodule
 
+// sky130_eh_sc_hd__th22ndr_1 -- weights 1 1, threshold 2: Y rises when AB, then holds 1 until every input is 0
+// Generated from cells/sky130_eh_sc_hd__th22ndr_1/sky130_eh_sc_hd__th22ndr_1.tcl by tcl/verilog.tcl.
+module sky130_eh_sc_hd__th22ndr_1 (
+`ifdef USE_POWER_PINS
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB,
+    /* verilator lint_on UNUSEDSIGNAL */
+`endif
+    input  A,
+    input  B,
+    output Y
+);
+    wire set_ = (A & B);
+    wire null_ = ~(A | B);
+    reg  q;
+    // state: set by the set function, cleared by NULL, held otherwise
+    /* verilator lint_off LATCH */
+    always @(*) begin
+        if (set_) q = 1'b1;
+        else if (null_) q = 1'b0;
+    end
+    /* verilator lint_on LATCH */
+    assign Y = q;
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        (A => Y) = (0.690, 0.944);
+        (B => Y) = (0.689, 0.947);
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
+endmodule
+
 // sky130_eh_sc_hd__th23_1 -- weights 1 1 1, threshold 2: Y rises when AB+AC+BC, then holds 1 until every input is 0
 // Generated from cells/sky130_eh_sc_hd__th23_1/sky130_eh_sc_hd__th23_1.tcl by tcl/verilog.tcl.
 module sky130_eh_sc_hd__th23_1 (
@@ -292,10 +328,10 @@ module sky130_eh_sc_hd__th24comp_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.672, 1.456);
-        (B => Y) = (0.691, 1.563);
-        (C => Y) = (0.670, 1.492);
-        (D => Y) = (0.682, 1.527);
+        (A => Y) = (0.672, 1.458);
+        (B => Y) = (0.691, 1.565);
+        (C => Y) = (0.670, 1.494);
+        (D => Y) = (0.682, 1.529);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -369,9 +405,9 @@ module sky130_eh_sc_hd__th33w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.555, 0.956);
-        (B => Y) = (0.553, 0.978);
-        (C => Y) = (0.562, 0.993);
+        (A => Y) = (0.555, 0.955);
+        (B => Y) = (0.553, 0.977);
+        (C => Y) = (0.562, 0.992);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -448,10 +484,50 @@ module sky130_eh_sc_hd__th44_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.791, 1.285);
-        (B => Y) = (0.792, 1.339);
-        (C => Y) = (0.793, 1.358);
-        (D => Y) = (0.797, 1.370);
+        (A => Y) = (0.791, 1.284);
+        (B => Y) = (0.792, 1.338);
+        (C => Y) = (0.793, 1.357);
+        (D => Y) = (0.797, 1.369);
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
+endmodule
+
+// sky130_eh_sc_hd__th44ndr_1 -- weights 1 1 1 1, threshold 4: Y rises when ABCD, then holds 1 until every input is 0
+// Generated from cells/sky130_eh_sc_hd__th44ndr_1/sky130_eh_sc_hd__th44ndr_1.tcl by tcl/verilog.tcl.
+module sky130_eh_sc_hd__th44ndr_1 (
+`ifdef USE_POWER_PINS
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB,
+    /* verilator lint_on UNUSEDSIGNAL */
+`endif
+    input  A,
+    input  B,
+    input  C,
+    input  D,
+    output Y
+);
+    wire set_ = (A & B & C & D);
+    wire null_ = ~(A | B | C | D);
+    reg  q;
+    // state: set by the set function, cleared by NULL, held otherwise
+    /* verilator lint_off LATCH */
+    always @(*) begin
+        if (set_) q = 1'b1;
+        else if (null_) q = 1'b0;
+    end
+    /* verilator lint_on LATCH */
+    assign Y = q;
+    // delays (rise, fall) from lib/sky130_eh_sc_hd__tt_025C_1v80.lib: cell_rise/cell_fall at the
+    // tables' 4th slew and 4th load
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        (A => Y) = (0.605, 0.853);
+        (B => Y) = (0.603, 0.840);
+        (C => Y) = (0.603, 0.839);
+        (D => Y) = (0.606, 0.854);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -488,10 +564,10 @@ module sky130_eh_sc_hd__th54w22_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.733, 1.355);
-        (B => Y) = (0.729, 1.393);
-        (C => Y) = (0.733, 1.424);
-        (D => Y) = (0.746, 1.438);
+        (A => Y) = (0.733, 1.353);
+        (B => Y) = (0.729, 1.391);
+        (C => Y) = (0.733, 1.422);
+        (D => Y) = (0.746, 1.436);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -529,7 +605,7 @@ module sky130_eh_sc_hd__thand0_1 (
     /* verilator lint_off SPECIFYIGN */
     specify
         (A => Y) = (0.651, 1.543);
-        (B => Y) = (0.650, 1.559);
+        (B => Y) = (0.650, 1.558);
         (C => Y) = (0.702, 1.551);
         (D => Y) = (0.678, 1.441);
     endspecify

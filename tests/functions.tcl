@@ -46,7 +46,9 @@ close $fh
 foreach cf $cells {
     set spec [cellspec::load $cf]
     set name [dict get $spec name]
-    regexp {__([a-z0-9]+)_[0-9]+$} $name -> gate
+    # a circuit-style suffix names the same gate (th22ndr: TH22 as an
+    # MOS-NDR C-element)
+    regexp {__([a-z0-9]+?)(ndr)?_[0-9]+$} $name -> gate
     if {![dict exists $gates $gate]} {lappend fails "$name: gate $gate is not in the table"; continue}
     set got [ncl::minterms $spec]
     if {$got ne [dict get $gates $gate]} {

@@ -1,15 +1,17 @@
 # datasheet.tcl -- one page per cell, generated from the cell file and the
 # committed Liberty of both corners (docs/datasheets/<cell>.md), and the index
 # docs/datasheets/README.md.
-#   tclsh tools/datasheet.tcl OUTDIR TTLIB SSLIB CELLFILE ...
+#   tclsh tools/datasheet.tcl OUTDIR TTLIB SSLIB BUILDDIR CELLFILE ...
 # The layout picture <cell>.png (KLayout, verify/render.py) sits next to the
-# page; the page links it.
+# page; the page links it. An MOS-NDR cell's page also gives its load's DC
+# sweep (BUILDDIR/<cell>/ndr/iv_<corner>.txt) and links its plot
+# <cell>_iv.png.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/char/liberty.tcl
 source $root/char/kitcomp.tcl
 
-lassign $argv outdir ttlib sslib
-set files [lrange $argv 3 end]
+lassign $argv outdir ttlib sslib builddir
+set files [lrange $argv 4 end]
 proc slurp {f} {set fh [open $f]; set t [read $fh]; close $fh; return $t}
 set libs [dict create tt [slurp $ttlib] ss [slurp $sslib]]
 set cornername {tt "tt 25 °C 1.80 V" ss "ss 100 °C 1.60 V"}
@@ -86,6 +88,32 @@ foreach f [lsort $files] {
         append s "| [join $row { | }] | $nx |\n"
     }
     append s "\n"
+    # ---- circuit: the cell file's opening comment
+    set fh [open $f]
+    set intro {}
+    foreach line [split [read $fh] \n] {
+        if {![regexp {^#\s?(.*)$} $line -> t]} break
+        lappend intro $t
+    }
+    close $fh
+    if {[llength $intro]} {
+        append s "**Circuit** (from the cell file):\n\n```\n[join $intro \n]\n```\n\n"
+    }
+    # ---- an MOS-NDR load's DC sweep
+    if {[string match *ndr_* $name]} {
+        append s "**MOS-NDR load, DC sweep** (the extracted cell, every input high so the input pfets are off, yb forced from 0 to VDD; `make test` check `ndr-sweep`):\n\n"
+        append s "| corner | peak µA | at V | valley µA | at V | peak/valley |\n|---|---|---|---|---|---|\n"
+        foreach corner {tt ss} {
+            set fh [open [file join $builddir $name ndr iv_$corner.txt]]
+            set iv {}
+            foreach line [split [read $fh] \n] {if {[llength $line] >= 4} {lappend iv [list [lindex $line 0] [lindex $line 1] [lindex $line 3]]}}
+            close $fh
+            set pv [bench::peakvalley $iv]
+            append s [format "| %s | %.1f | %.3f | %.1f | %.3f | %.2f |\n" $corner [expr {[dict get $pv ip] * 1e6}] [dict get $pv vp] \
+                          [expr {[dict get $pv iv] * 1e6}] [dict get $pv vv] [dict get $pv pvcr]]
+        }
+        append s "\n!\[$name MOS-NDR load I(V) at tt and ss\](${name}_iv.png)\n\n"
+    }
     # ---- devices
     set devs [dict get $spec devices]
     set counts {}

@@ -12,12 +12,16 @@ foreach b [list ${top}_taps ${top}_arr] {file delete -force $outdir/$b.mag $outd
 addpath [file dirname $f]
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 set K sky130_fd_sc_hd__
-# kit neighbours with no edge conflicts among themselves (TOOLCHAIN.md)
+# kit neighbours with no edge conflicts among themselves (TOOLCHAIN.md), and
+# more that showed none in these benches. Not dfrbp_1 and clkinv_1: a
+# mirrored dfrbp_1 beside a tap above a flipped clkinv_1 makes an nsdm.1
+# of the kit's own (reproduced with kit inv_1 in our cell's place:
+# study/ndr/nsdm_repro), whatever cell completes the row.
 set kit {inv_1 inv_2 nand2_1 nand3_1 nor2_1 a21oi_1 a22oi_1 o21ai_1 and2_1 or2_1
          xor2_1 mux2_1 buf_1 buf_2 clkbuf_1 dfxtp_1 dfrtp_1 dlxtp_1 conb_1
          decap_3 decap_4 fill_1 fill_2 fill_4
          nor3_1 nor4_1 nand4_1 o22ai_1 a31oi_1 o211ai_1 and3_1 and4_1 or3_1 or4_1
-         maj3_1 xnor2_1 inv_4 buf_4 clkinv_1 dfrbp_1 sdfxtp_1 einvp_1 a2bb2o_1 o2bb2ai_1}
+         maj3_1 xnor2_1 inv_4 buf_4 sdfxtp_1 einvp_1 a2bb2o_1 o2bb2ai_1}
 
 proc width {c} {
     load $c -silent

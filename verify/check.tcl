@@ -288,5 +288,75 @@ switch $check {
         }
         verdict $resfile $ok $check $top $detail
     }
+    ndr-sweep {
+        # the MOS-NDR load of the extracted cell, swept alone (inputs high):
+        # its I(V) must really fall somewhere -- a peak before a valley with
+        # a peak-to-valley current ratio of at least pvcr=
+        set top [opt cell]
+        set corner [opt corner]
+        set spec [cellspec::load [opt spec]]
+        set iv [bench::ivsweep $corner $top [file normalize [opt netlist]] $spec [opt node] [opt dir]]
+        set pv [bench::peakvalley $iv]
+        dict with pv {}
+        set ok [expr {$vp < $vv && $pvcr >= [opt pvcr]}]
+        set detail [format "%s peak %.2f uA at %.3f V, valley %.2f uA at %.3f V, PVCR %.2f" \
+                        $corner [expr {$ip * 1e6}] $vp [expr {$iv * 1e6}] $vv $pvcr]
+        puts $detail
+        verdict $resfile $ok $check $top $detail
+    }
+    ndr-levels {
+        # the reduced-swing internal node of an MOS-NDR cell, extracted, in
+        # every state the gate can hold, against the noise margins of the
+        # output inverter it drives: below that inverter's V_IL when Y = 1,
+        # above its V_IH when Y = 0 (unity-gain points of the cell's own
+        # Y(yb) from the DC sweep); prints the levels and the margins
+        set top [opt cell]
+        set corner [opt corner]
+        set spec [cellspec::load [opt spec]]
+        set node [opt node]
+        set net [file normalize [opt netlist]]
+        lassign [bench::unitygain [bench::ivsweep $corner $top $net $spec $node [opt dir]]] vil vih
+        lassign [bench::kitgrid 1] slews loads
+        # a state the gate cannot hold fails the check (the walk says which)
+        if {[catch {bench::charrun $corner $top $net $spec \
+                   [list [list [lindex $slews 0]] [list [lindex $loads 0]]] [opt dir] "" 1 $node} d]} {
+            puts $d
+            verdict $resfile 0 $check $top "$corner: [lindex [split $d \n] 0] [string trim [lindex [split $d \n] 1]]"
+        }
+        set ok 1
+        set hi 9.0; set lo 0.0
+        puts [format "inverter V_IL %.3f V, V_IH %.3f V" $vil $vih]
+        puts [format "%-12s %2s %8s" state Y $node]
+        dict for {k v} $d {
+            if {![string match leak,* $k]} continue
+            lassign $v high y w lv
+            puts [format "%-12s %2d %7.3fV" [expr {$high eq "" ? "NULL" : [join $high ""]}] $y $lv]
+            if {$y} {
+                set lo [expr {max($lo, $lv)}]
+                if {$lv >= $vil} {set ok 0}
+            } else {
+                set hi [expr {min($hi, $lv)}]
+                if {$lv <= $vih} {set ok 0}
+            }
+        }
+        verdict $resfile $ok $check $top [format "%s %s: low level at most %.3f V (V_IL %.3f, margin %.3f V), high level at least %.3f V (V_IH %.3f, margin %.3f V)" \
+            $corner $node $lo $vil [expr {$vil - $lo}] $hi $vih [expr {$hi - $vih}]]
+    }
+    mc-small {
+        # 'make mc' kept from rotting: a few Monte Carlo samples of an
+        # MOS-NDR cell must all be measured and must differ (the mismatch
+        # section really draws per instance: the peak currents spread)
+        # (variant= overrides the model section variant: the damage case)
+        source [file join $here .. char mc.tcl]
+        set n [opt n]
+        set variant [expr {[dict exists $opt variant] ? [dict get $opt variant] : "mm"}]
+        mc::job [opt spec] [opt netlist] [opt corner] $n 1 [opt dir] [file join [opt dir] mc.dat] $variant
+        set fh [open [file join [opt dir] mc.dat]]; set r [read $fh]; close $fh
+        set sm [dict get $r samples]
+        lassign [mc::stats [lmap x $sm {dict get $x ip}]] m sd
+        set ok [expr {[llength $sm] == $n && $sd > 1e-3 * $m}]
+        verdict $resfile $ok $check [opt cell] [format "%s %d samples, peak %.2f uA sd %.3f uA, %s" [opt corner] [llength $sm] \
+            [expr {$m * 1e6}] [expr {$sd * 1e6}] [mc::summaryline $r]]
+    }
     default {error "unknown check $check"}
 }

@@ -6,20 +6,24 @@ set f [file normalize $env(EH_MAG)]
 set top $env(EH_TOP)
 set out [file normalize $env(EH_OUT)]
 set mode $env(EH_MODE)
-set wd [file dirname $out]
-file mkdir $wd
-cd $wd
+# Magic's extresist numbers the sub-nodes (.t1, .n0 ...) in an order that
+# follows its memory layout, and that moved with the length of the folder
+# paths it was given (the same layout extracted under /tmp/ci/build and
+# /work/main/build gave two numberings, and ngspice's results moved in the
+# 6th digit). So Magic works in a scratch folder of fixed name length, on a
+# copy of the layout, with relative names only; the netlist is copied out.
+file mkdir [file dirname $out]
+set scratch [exec mktemp -d /tmp/eh-extract.XXXXXXXXXX]
+file copy $f [file join $scratch [file tail $f]]
+cd $scratch
 if {[file extension $f] eq ".gds"} {
     gds readonly true
-    gds read $f
-} else {
-    addpath [file dirname [file normalize $f]]
+    gds read [file tail $f]
 }
 load $top -silent
 select top cell
-set tag [file rootname [file tail $out]]
-extract path $wd/$tag.ext.d
-file mkdir $wd/$tag.ext.d
+extract path ext
+file mkdir ext
 if {$mode eq "rc"} {
     extract do resistance
 }
@@ -41,7 +45,10 @@ switch $mode {
         ext2spice extresist on
     }
 }
-ext2spice -p $wd/$tag.ext.d -o $out
+ext2spice -p ext -o out.spice
+file copy -force out.spice $out
+cd /
+file delete -force $scratch
 
 # Canonical order of the parasitic netlists: Magic writes the same devices,
 # resistors and capacitors in an order that changes from run to run (hash

@@ -18,7 +18,11 @@ th12_1, th12_2, th13_1, th22_1, th22_2 (static); th23_1, th23w2_1,
 th24comp_1, th33_1, th33w2_1, th34w2_1, th44_1, th54w22_1, thand0_1
 (semi-static, long-gate keeper, dummy pfets where the set network doubles an
 input; why in `docs/circuits.md`): all twelve NCL gates at drive 1, TH12 and
-TH22 at drive 2.
+TH22 at drive 2. And th22ndr_1 and th44ndr_1: TH22 and TH44 built as inverted
+MOS-NDR C-elements (input pfets in parallel, a MOS-NDR load biased from the
+rails inside the cell, a restoring inverter; see their datasheets). They
+draw a static current in most held states (tens of µA):
+`reports/ndr_compare.md` and `reports/ndr_mc.md`.
 
 ## Prerequisites
 
@@ -140,6 +144,34 @@ NULL→DATA→NULL cycle and leakage, with ratios, at tt and ss. The test
 table, devices, size, pin capacitances, delays/transitions/energies at both
 corners, leakage, a layout picture). It is indexed by
 `docs/datasheets/README.md`, and `datasheets-same` compares it.
+
+## MOS-NDR cells
+
+th22ndr_1 and th44ndr_1 pass every check the other cells pass, and these
+three more:
+- `ndr-sweep-tt/ss`: the MOS-NDR load of the extracted cell, swept alone
+  (inputs high, yb forced). Its I(V) must have a peak before a valley with a
+  peak/valley ratio of at least 1.5. The plot and the numbers are in the
+  datasheet.
+- `ndr-levels-tt/ss`: every state the gate can hold; the internal node yb
+  must stay below the output inverter's V_IL when Y = 1 and above its V_IH
+  when Y = 0. V_IL and V_IH are the unity-gain points of the cell's own
+  Y(yb).
+- `mc-small`: four Monte Carlo samples must be measured and must differ.
+
+Their damage cases:
+- MN1 deleted (no negative slope);
+- input pfets shortened (a level breaks);
+- the plain model section (no spread);
+- the planted fault: the bias node `hi` loses its only contact, so LVS and
+  the extracted walk fail.
+
+`make mc` (not in `make test`) runs the mismatch Monte Carlo: `MCN`=200
+samples per cell and corner, on the kit's `_mm` model sections, one ngspice
+session per job. It writes `reports/ndr_mc.md`.
+
+`make compare` also writes `reports/ndr_compare.md`: power against cycle
+rate, against th22_1 / th44_1 and the kit composites.
 
 ## Cells
 

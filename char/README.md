@@ -2,9 +2,11 @@
 
 | file | what |
 |---|---|
-| `bench.tcl` | the harness: decks, ngspice runs, measurements (walks, characterization, comparison) |
+| `bench.tcl` | the harness: decks, ngspice runs, measurements (walks, characterization, comparison, the MOS-NDR DC sweep) |
 | `liberty.tcl` | Liberty: one job per cell × corner (`cell`), the library merge (`merge`) |
 | `proof.tcl` | the proof: every gate against its Verilog model in one session per corner |
+| `compare.tcl`, `kitcomp.tcl` | the kit comparison and the MOS-NDR power comparison; the kit composites |
+| `mc.tcl` | mismatch Monte Carlo of the MOS-NDR cells (`make mc`) |
 
 ## Characterization method (bench::charrun)
 
@@ -21,7 +23,18 @@ leakage states, each held 1 ms before the supply current is read.
   solver integrates it. The same integration is used for every device charge.
   Summing sampled currents afterwards (`meas INTEG`, used up to
   commit 6b9520f) misread input charges by 5–10 %.
+- The meters have no DC path: `.ic` holds them at 0 for the operating point.
+  A resistor to ground would put an MOS-NDR cell's static 20 µA × R on the
+  node.
 - Energies: rise = E(VDD) − C_load·VDD², and fall = E(VDD) over the step.
+  Each also loses the static power the step ends with × the step. That static
+  power is the new state's leakage: pW for CMOS cells, tens of µW for MOS-NDR
+  ones. It belongs to leakage_power, not to the transition.
+- The kit comparison's cycle energy is the supply energy of the arc walk's
+  steps 1–4 (less the same static part), plus VDD × the charge the input
+  drivers deliver while the inputs rise.
+- `ndr_compare`'s power against rate keeps the static part: it is what the
+  cell draws.
 - Time-step control: `.option method=gear chgtol=1e-17`, with the largest step
   set to period/10. ngspice's default charge tolerance (1e-14 C) is larger
   than the whole charge on one of our internal nodes (a few fF × 1.8 V), so the

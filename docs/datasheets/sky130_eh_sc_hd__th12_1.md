@@ -9,6 +9,13 @@
 | 1 | 0 | 1 |
 | 1 | 1 | 1 |
 
+**Circuit** (from the cell file):
+
+```
+TH12: threshold 1 of 2 inputs -- Y = A + B. T = 1 makes set and hold the
+same function, so TH12 is a static OR: NOR2 into an inverter (6 devices).
+```
+
 **Devices.** 6 transistors: 3 × `sky130_fd_pr__nfet_01v8`, 3 × `sky130_fd_pr__pfet_01v8_hvt`. The hand-written CDL `cells/sky130_eh_sc_hd__th12_1/sky130_eh_sc_hd__th12_1.cdl` is the LVS reference; circuit styles in `docs/circuits.md`.
 
 | device | model | drain | gate | source | W um | L um |
@@ -33,14 +40,14 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
-| A↑ → Y↑ | 0.001314 | 0.124535 | 0.040848 | 0.007988 |
-| A↑ → Y↑ | 0.023858 | 0.319216 | 0.323496 | 0.008082 |
+| A↑ → Y↑ | 0.001314 | 0.124535 | 0.040848 | 0.007931 |
+| A↑ → Y↑ | 0.023858 | 0.319216 | 0.323496 | 0.008025 |
 | A↓ → Y↓ | 0.001314 | 0.203603 | 0.039122 | 0.017906 |
-| A↓ → Y↓ | 0.023858 | 0.331520 | 0.171241 | 0.018134 |
+| A↓ → Y↓ | 0.023858 | 0.331520 | 0.171243 | 0.018135 |
 | B↑ → Y↑ | 0.001314 | 0.115196 | 0.040412 | 0.006703 |
-| B↑ → Y↑ | 0.023858 | 0.311409 | 0.321175 | 0.007216 |
+| B↑ → Y↑ | 0.023858 | 0.311409 | 0.321175 | 0.007217 |
 | B↓ → Y↓ | 0.001314 | 0.183218 | 0.038978 | 0.015417 |
-| B↓ → Y↓ | 0.023858 | 0.311241 | 0.171248 | 0.015793 |
+| B↓ → Y↓ | 0.023858 | 0.311241 | 0.171247 | 0.015794 |
 
 Leakage: 0.010652 nW mean over 4 held states (from 0.009268 to 0.012642 nW).
 
@@ -55,14 +62,14 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
-| A↑ → Y↑ | 0.001314 | 0.173222 | 0.057039 | 0.006810 |
-| A↑ → Y↑ | 0.023858 | 0.439873 | 0.445971 | 0.006953 |
+| A↑ → Y↑ | 0.001314 | 0.173222 | 0.057039 | 0.006748 |
+| A↑ → Y↑ | 0.023858 | 0.439873 | 0.445971 | 0.006892 |
 | A↓ → Y↓ | 0.001314 | 0.290927 | 0.058387 | 0.014344 |
-| A↓ → Y↓ | 0.023858 | 0.481988 | 0.258131 | 0.014588 |
+| A↓ → Y↓ | 0.023858 | 0.481988 | 0.258143 | 0.014588 |
 | B↑ → Y↑ | 0.001314 | 0.161414 | 0.055901 | 0.005668 |
 | B↑ → Y↑ | 0.023858 | 0.428645 | 0.442808 | 0.006006 |
 | B↓ → Y↓ | 0.001314 | 0.259814 | 0.058864 | 0.012424 |
-| B↓ → Y↓ | 0.023858 | 0.450740 | 0.257471 | 0.012754 |
+| B↓ → Y↓ | 0.023858 | 0.450740 | 0.257465 | 0.012754 |
 
 Leakage: 0.014570 nW mean over 4 held states (from 0.012321 to 0.017155 nW).
 

@@ -9,6 +9,13 @@
 | 1 | 0 | 1 |
 | 1 | 1 | 1 |
 
+**Circuit** (from the cell file):
+
+```
+TH12 at drive 2: Y = A + B; NOR2 into two parallel inverters (twice the
+th12_1 output stage, as the kit's _2 cells relate to _1). 8 devices.
+```
+
 **Devices.** 8 transistors: 4 × `sky130_fd_pr__nfet_01v8`, 4 × `sky130_fd_pr__pfet_01v8_hvt`. The hand-written CDL `cells/sky130_eh_sc_hd__th12_2/sky130_eh_sc_hd__th12_2.cdl` is the LVS reference; circuit styles in `docs/circuits.md`.
 
 | device | model | drain | gate | source | W um | L um |
@@ -35,14 +42,14 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
-| A↑ → Y↑ | 0.001452 | 0.130659 | 0.032292 | 0.013153 |
-| A↑ → Y↑ | 0.035521 | 0.283655 | 0.250924 | 0.013742 |
+| A↑ → Y↑ | 0.001452 | 0.130659 | 0.032292 | 0.013096 |
+| A↑ → Y↑ | 0.035521 | 0.283655 | 0.250924 | 0.013686 |
 | A↓ → Y↓ | 0.001452 | 0.236641 | 0.040362 | 0.023070 |
-| A↓ → Y↓ | 0.035521 | 0.355845 | 0.149010 | 0.023864 |
+| A↓ → Y↓ | 0.035521 | 0.355845 | 0.149010 | 0.023865 |
 | B↑ → Y↑ | 0.001452 | 0.122520 | 0.032166 | 0.011915 |
-| B↑ → Y↑ | 0.035521 | 0.276057 | 0.250471 | 0.012985 |
+| B↑ → Y↑ | 0.035521 | 0.276057 | 0.250471 | 0.012986 |
 | B↓ → Y↓ | 0.001452 | 0.216225 | 0.040584 | 0.020610 |
-| B↓ → Y↓ | 0.035521 | 0.335297 | 0.149004 | 0.021482 |
+| B↓ → Y↓ | 0.035521 | 0.335297 | 0.149004 | 0.021483 |
 
 Leakage: 0.014653 nW mean over 4 held states (from 0.012626 to 0.018567 nW).
 
@@ -57,14 +64,14 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
-| A↑ → Y↑ | 0.001452 | 0.181805 | 0.046102 | 0.010946 |
-| A↑ → Y↑ | 0.035521 | 0.391760 | 0.333656 | 0.011490 |
+| A↑ → Y↑ | 0.001452 | 0.181805 | 0.046102 | 0.010884 |
+| A↑ → Y↑ | 0.035521 | 0.391760 | 0.333656 | 0.011430 |
 | A↓ → Y↓ | 0.001452 | 0.341026 | 0.059032 | 0.018345 |
 | A↓ → Y↓ | 0.035521 | 0.517236 | 0.222378 | 0.019107 |
 | B↑ → Y↑ | 0.001452 | 0.170288 | 0.044906 | 0.009852 |
-| B↑ → Y↑ | 0.035521 | 0.380293 | 0.334080 | 0.010654 |
+| B↑ → Y↑ | 0.035521 | 0.380293 | 0.334080 | 0.010655 |
 | B↓ → Y↓ | 0.001452 | 0.309855 | 0.059505 | 0.016447 |
-| B↓ → Y↓ | 0.035521 | 0.485691 | 0.224146 | 0.017255 |
+| B↓ → Y↓ | 0.035521 | 0.485691 | 0.224146 | 0.017256 |
 
 Leakage: 0.018718 nW mean over 4 held states (from 0.016912 to 0.021747 nW).
 

@@ -9,6 +9,16 @@
 | 1 | 0 | Y (hold) |
 | 1 | 1 | 1 |
 
+**Circuit** (from the cell file):
+
+```
+TH22: threshold 2 of 2 inputs with hysteresis (a Muller C-element).
+Static, 12 devices: yb is pulled down by  A.(B+Y) + B.Y  (= maj(A,B,Y)) and
+up by the same network of pfets on A', B', Y'; the inverter gives Y.
+Measured alternatives (see README): a weak-keeper TH22 needs keeper L >= 2 um
+to hold against the hvt pull-up at sf (10 sites); the static form takes 9.
+```
+
 **Devices.** 12 transistors: 6 × `sky130_fd_pr__nfet_01v8`, 6 × `sky130_fd_pr__pfet_01v8_hvt`. The hand-written CDL `cells/sky130_eh_sc_hd__th22_1/sky130_eh_sc_hd__th22_1.cdl` is the LVS reference; circuit styles in `docs/circuits.md`.
 
 | device | model | drain | gate | source | W um | L um |
@@ -40,15 +50,15 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
 | A↑ → Y↑ | 0.001314 | 0.222971 | 0.118063 | 0.020876 |
-| A↑ → Y↑ | 0.023858 | 0.420044 | 0.387717 | 0.021200 |
+| A↑ → Y↑ | 0.023858 | 0.420044 | 0.387717 | 0.021201 |
 | A↓ → Y↓ | 0.001314 | 0.254054 | 0.094053 | 0.027239 |
 | A↓ → Y↓ | 0.023858 | 0.388040 | 0.225844 | 0.027629 |
 | B↑ → Y↑ | 0.001314 | 0.226534 | 0.117738 | 0.017053 |
-| B↑ → Y↑ | 0.023858 | 0.422989 | 0.387955 | 0.017212 |
+| B↑ → Y↑ | 0.023858 | 0.422989 | 0.387955 | 0.017213 |
 | B↓ → Y↓ | 0.001314 | 0.271647 | 0.091661 | 0.032784 |
-| B↓ → Y↓ | 0.023858 | 0.404690 | 0.224040 | 0.032851 |
+| B↓ → Y↓ | 0.023858 | 0.404690 | 0.224039 | 0.032852 |
 
-Leakage: 0.017074 nW mean over 6 held states (from 0.012547 to 0.020087 nW).
+Leakage: 0.017075 nW mean over 6 held states (from 0.012548 to 0.020092 nW).
 
 ### ss 100 °C 1.60 V
 
@@ -64,13 +74,13 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 | A↑ → Y↑ | 0.001314 | 0.326897 | 0.165069 | 0.016782 |
 | A↑ → Y↑ | 0.023858 | 0.598371 | 0.527041 | 0.016971 |
 | A↓ → Y↓ | 0.001314 | 0.373272 | 0.141636 | 0.021688 |
-| A↓ → Y↓ | 0.023858 | 0.573783 | 0.340699 | 0.021993 |
+| A↓ → Y↓ | 0.023858 | 0.573783 | 0.340699 | 0.021994 |
 | B↑ → Y↑ | 0.001314 | 0.337604 | 0.164580 | 0.013898 |
 | B↑ → Y↑ | 0.023858 | 0.607843 | 0.527231 | 0.013925 |
 | B↓ → Y↓ | 0.001314 | 0.396777 | 0.137605 | 0.026045 |
 | B↓ → Y↓ | 0.023858 | 0.595943 | 0.339363 | 0.026108 |
 
-Leakage: 0.021097 nW mean over 6 held states (from 0.015067 to 0.027075 nW).
+Leakage: 0.021096 nW mean over 6 held states (from 0.015067 to 0.027077 nW).
 
 ### Layout
 

@@ -9,6 +9,13 @@
 | 1 | 0 | Y (hold) |
 | 1 | 1 | 1 |
 
+**Circuit** (from the cell file):
+
+```
+TH22 at drive 2: the th22_1 network with two parallel output inverters
+(twice the th22_1 output stage, as the kit's _2 cells relate to _1).
+```
+
 **Devices.** 14 transistors: 7 × `sky130_fd_pr__nfet_01v8`, 7 × `sky130_fd_pr__pfet_01v8_hvt`. The hand-written CDL `cells/sky130_eh_sc_hd__th22_2/sky130_eh_sc_hd__th22_2.cdl` is the LVS reference; circuit styles in `docs/circuits.md`.
 
 | device | model | drain | gate | source | W um | L um |
@@ -42,15 +49,15 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
 | A↑ → Y↑ | 0.001452 | 0.208333 | 0.080282 | 0.026137 |
-| A↑ → Y↑ | 0.035521 | 0.367900 | 0.285865 | 0.026901 |
+| A↑ → Y↑ | 0.035521 | 0.367900 | 0.285865 | 0.026902 |
 | A↓ → Y↓ | 0.001452 | 0.268180 | 0.076723 | 0.032433 |
-| A↓ → Y↓ | 0.035521 | 0.393260 | 0.186099 | 0.033374 |
+| A↓ → Y↓ | 0.035521 | 0.393260 | 0.186099 | 0.033375 |
 | B↑ → Y↑ | 0.001452 | 0.212654 | 0.080188 | 0.022439 |
-| B↑ → Y↑ | 0.035521 | 0.372058 | 0.285632 | 0.023106 |
+| B↑ → Y↑ | 0.035521 | 0.372058 | 0.285632 | 0.023107 |
 | B↓ → Y↓ | 0.001452 | 0.286522 | 0.074849 | 0.037987 |
-| B↓ → Y↓ | 0.035521 | 0.410741 | 0.185107 | 0.038728 |
+| B↓ → Y↓ | 0.035521 | 0.410741 | 0.185107 | 0.038729 |
 
-Leakage: 0.021714 nW mean over 6 held states (from 0.018477 to 0.026020 nW).
+Leakage: 0.021717 nW mean over 6 held states (from 0.018487 to 0.026030 nW).
 
 ### ss 100 °C 1.60 V
 
@@ -64,15 +71,15 @@ Arcs at input slew 0.122474 ns (each input decides Y from the state its arc star
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
 | A↑ → Y↑ | 0.001452 | 0.310725 | 0.115669 | 0.020976 |
-| A↑ → Y↑ | 0.035521 | 0.533184 | 0.388195 | 0.021558 |
-| A↓ → Y↓ | 0.001452 | 0.393378 | 0.114611 | 0.025723 |
-| A↓ → Y↓ | 0.035521 | 0.580363 | 0.276747 | 0.026512 |
-| B↑ → Y↑ | 0.001452 | 0.321969 | 0.115445 | 0.018160 |
-| B↑ → Y↑ | 0.035521 | 0.544167 | 0.388693 | 0.018660 |
-| B↓ → Y↓ | 0.001452 | 0.417946 | 0.111399 | 0.030081 |
-| B↓ → Y↓ | 0.035521 | 0.603531 | 0.276389 | 0.030735 |
+| A↑ → Y↑ | 0.035521 | 0.533184 | 0.388195 | 0.021559 |
+| A↓ → Y↓ | 0.001452 | 0.393378 | 0.114610 | 0.025722 |
+| A↓ → Y↓ | 0.035521 | 0.580363 | 0.276688 | 0.026512 |
+| B↑ → Y↑ | 0.001452 | 0.321969 | 0.115445 | 0.018159 |
+| B↑ → Y↑ | 0.035521 | 0.544167 | 0.388693 | 0.018661 |
+| B↓ → Y↓ | 0.001452 | 0.417946 | 0.111399 | 0.030080 |
+| B↓ → Y↓ | 0.035521 | 0.603532 | 0.276444 | 0.030736 |
 
-Leakage: 0.024800 nW mean over 6 held states (from 0.018885 to 0.029916 nW).
+Leakage: 0.024796 nW mean over 6 held states (from 0.018867 to 0.029916 nW).
 
 ### Layout
 

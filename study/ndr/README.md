@@ -1,9 +1,9 @@
-# MOS-NDR inverted C-elements (issue 5) -- work in progress, not in the library
+# MOS-NDR inverted C-elements (issue 5) -- the design study
 
-`cells/` here holds the two proposed cells, `sky130_eh_sc_hd__th22ndr_1` and
-`sky130_eh_sc_hd__th44ndr_1`. They are kept outside the top-level `cells/` so that
-`make` and `make test` do not build them yet. To try one, copy its folder into
-`cells/` and run `make -k build/results/<cell>.<check>.res`.
+The two cells designed here, `sky130_eh_sc_hd__th22ndr_1` and
+`sky130_eh_sc_hd__th44ndr_1`, are now in the library (`cells/`), with the
+library's checks, Liberty and datasheets. This folder keeps the study decks
+and what they measured, on schematics and before the cells were built.
 
 ## Circuit (the same for both cells; TH44 sizes in brackets)
 `VPWR -[N input pfets in parallel, hvt W 0.94 L 0.5]- yb -[inverter, L 0.15]- Y`.
@@ -28,7 +28,7 @@ input pfet's current. The design window is 1..2 for TH22 and 3..4 for TH44.
 | sf | 58.2 µA / 21.3 µA / 2.7 / 1.88 | 134.8 µA / 21.3 µA / 6.3 / 4.35 (outside) |
 | fs | 58.9 µA / 20.6 µA / 2.9 / 1.41 | 128.8 µA / 20.6 µA / 6.3 / 3.07 |
 
-**Pipeline checks.**
+**Pipeline checks** (at the time of the study; all pass now, see below).
 - **th44ndr_1** (16 devices, 20 sites) passes drc-magic, drc-klayout, lvs,
   rowinv, kitxor, func-tt, func-ss and lef-same.
 - **th22ndr_1** (12 devices, 19 sites) passes all of these except
@@ -52,13 +52,11 @@ CMOS cells.
 fs 2 steps. The peak/pfet ratio spreads about 1.33x across corners, which is
 TH44's whole window.
 
-## Still to do for issue 5
-- Extracted DC sweep with a plot, and a test that the curve has a negative
-  slope.
-- Liberty, Verilog and the datasheet.
-- Fix the bench for th22ndr.
-- The comparison against th22_1 / th44_1 and the kit composite, with power
-  against frequency.
-- The planted fault: the bias node's contact removed.
-- `make mc`.
-- A TH44 that tracks across the skew corners.
+## Since then
+- The nsdm.1 came from the abutment bench's own neighbours. A mirrored
+  dfrbp_1 beside a tap, above a flipped clkinv_1, makes it without our cell.
+  Both kit cells left `verify/array.tcl`'s list, and th22ndr_1 passes.
+- The extracted DC sweep, the levels against the output inverter's noise
+  margins, the comparison and the Monte Carlo are library checks and
+  reports now. See the top-level README, "MOS-NDR cells".
+- Still open: a TH44 that tracks across the skew corners (sf/fs).

@@ -35,4 +35,9 @@ the peak): the 1.33x window does not cover the skew corners.
 |---|---|
 | sites | 20 (9.20 × 2.72 = 25.02 um²); th44_1 is 16 sites |
 
-Status: drc-magic, drc-klayout, lvs, rowinv, kitxor, func-tt, func-ss, lef-same pass.
+Status: in the library since 2026-12-16. It passes every per-cell check
+(both DRC decks between taps and in the abutment bench, LVS, row invariants,
+kit XOR, the extracted walks at tt and ss, LEF), the proof, the Liberty
+checks, `ndr-sweep` and `ndr-levels` at tt and ss. The generated datasheet,
+`docs/datasheets/sky130_eh_sc_hd__th44ndr_1.md`, supersedes the numbers above:
+they came from the study decks. The comparison is in `reports/ndr_compare.md`.

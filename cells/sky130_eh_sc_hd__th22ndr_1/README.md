@@ -43,6 +43,9 @@ extracted tt 17/17, ss 17/17; schematic sf 17/17, fs 17/17.
 | sites | 19 (8.74 × 2.72 = 23.77 um²); th22_1 is 9 sites |
 | transistors | 12 (6 working + 2 bias + 4 dummies) |
 
-Status: drc-magic, lvs, rowinv, kitxor, func-tt, func-ss, lef-same pass;
-drc-klayout fails with one nsdm.1 in the abutment bench that kit cells alone
-reproduce (`study/ndr/nsdm_repro/`).
+Status: in the library since 2026-12-16. It passes every per-cell check
+(both DRC decks between taps and in the abutment bench, LVS, row invariants,
+kit XOR, the extracted walks at tt and ss, LEF), the proof, the Liberty
+checks, `ndr-sweep` and `ndr-levels` at tt and ss. The generated datasheet,
+`docs/datasheets/sky130_eh_sc_hd__th22ndr_1.md`, supersedes the numbers above:
+they came from the study decks. The comparison is in `reports/ndr_compare.md`.
