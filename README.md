@@ -76,14 +76,21 @@ copy them over with `make views` (LEF, Verilog), `make libviews` (Liberty),
 Library-wide: the set function of every gate derived from its weights and
 threshold against the published table (`tests/cases/ncl_gates.txt`); the
 Verilog models (state as a latch; specify delays from the committed tt
-Liberty once it exists, until then placeholders said in the file) in iverilog and Verilator -Wall, with and without power pins; the
+Liberty) in iverilog and Verilator -Wall, with and without power pins; the
 merged LEF and Verilog equal to the committed ones; and **the proof**: every
 gate, extracted with R and C, walked in one ngspice session per corner (tt
 25 C 1.80 V, ss 100 C 1.60 V) through every input subset raised from NULL in
 two orders and lowered back, a 4 uA disturb pushing each gate's state node
 against its held value mid-step, compared step by step with the same walk of
-the Verilog models in iverilog. It takes about 320 s per corner for 14 gates
-(2 cores, both corners in parallel; there `make test`, 146 checks, took 28 min).
+the Verilog models in iverilog.
+
+**Time.** On 2 cores `make test` (220 checks, 16 cells) took 2890 s (48 min).
+That was a clean clone with `CI=true taskset -c 0,1 bash .ci/run`, on
+2026-12-16, while a Monte Carlo run kept the other six cores busy. Within
+it:
+- the Liberty of both corners: 752 s + 1004 s of job time, 15 min on the
+  2 cores;
+- the proof: 170 s of ngspice per corner.
 
 Each check is shown to fail on a damaged copy (`tests/damage/`), including
 the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and
@@ -128,8 +135,10 @@ plain `function`. Each cell has its own footprint.
   tighter run, within 3 %.
 - damage tests `liberty_delay_halved` and `lib_converge_chgtol`.
 
-**Time.** Both corners of all 14 cells took 582 s on 2 cores (`taskset -c 0,1
-make -j2 liberty`, 2026-12-16; job time 542 s tt + 556 s ss).
+**Time.** Both corners of the first 14 cells took 582 s on 2 cores
+(`taskset -c 0,1 make -j2 liberty`, 2026-12-16; job time 542 s tt + 556 s ss,
+machine otherwise idle). All 16 cells inside the CI run above: 752 s + 1004 s
+of job time.
 
 ## Kit comparison and datasheets
 
