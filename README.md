@@ -177,7 +177,9 @@ Their damage cases:
 
 `make mc` (not in `make test`) runs the mismatch Monte Carlo: `MCN`=200
 samples per cell and corner, on the kit's `_mm` model sections, one ngspice
-session per job. It writes `reports/ndr_mc.md`.
+session per job. It writes `reports/ndr_mc.md`; it took 4450 s on 4 cores
+(`make -j4 mc`), most of it the th44ndr jobs. Under mismatch th44ndr fails in
+a few samples at both edges of its peak/pfet window.
 
 `make compare` also writes `reports/ndr_compare.md`: power against cycle
 rate, against th22_1 / th44_1 and the kit composites.
