@@ -344,12 +344,14 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 set nm [file rootname [file rootname [file tail $f]]]
                 lappend grids [bench::kitgrid [lib::drive $nm]]
             }
-            # the library nests two spaces a level (the cell groups are
-            # written with four): the committed files stay small
+            # the library nests one space a level (the cell groups are
+            # written with four) and its number lists have no blank after
+            # the commas: the committed files stay under 300 KB
             set text {}
             foreach l [split "[lib::header $corner $grids]\n$body\}" \n] {
                 regexp {^( *)(.*)$} $l -> sp rest
-                lappend text "[string repeat { } [expr {[string length $sp] / 2}]]$rest"
+                regsub -all {([0-9]), (?=[-0-9])} $rest {\1,} rest
+                lappend text "[string repeat { } [expr {[string length $sp] / 4}]]$rest"
             }
             lib::write $out "[join $text \n]\n"
             # summary: per cell the job time and the delay span of its arcs

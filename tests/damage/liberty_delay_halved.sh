@@ -7,7 +7,7 @@ awk -v cell="$C" '
   incell && /timing \(\) \{/ {intim=1; rel=""; buf=""}
   { if (intim) { buf = buf $0 "\n" } else print }
   intim && /related_pin : "A";/ {rel="A"}
-  intim && /^      \}$/ {
+  intim && /^   \}$/ {
       # end of a timing group: halve the cell_rise values if it is A -> Y
       n = split(buf, L, "\n"); inrise=0
       for (i = 1; i < n; i++) {
