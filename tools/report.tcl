@@ -8,21 +8,13 @@ lassign $argv out resdir
 set files [lrange $argv 2 end]
 
 # the kit composites with the same set/hold behaviour: char/kitcomp.tcl
-source $root/char/kitcomp.tcl
-set lib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set fh [open $lib]; set libtext [read $fh]; close $fh
+# (sourced by char/compare.tcl below)
+# kit areas: the kit's tt Liberty, read as the comparison reads it
+source $root/char/compare.tcl
+set kitlib [compare::kitlib tt]
 proc kitarea {cell} {
-    global libtext
-    set i [string first "cell (\"$cell\")" $libtext]
-    if {$i < 0} {return ""}
-    # the area inside this cell's group: up to the next cell's header (some
-    # cells' tables are long)
-    set j [string first "\n    cell (" $libtext [expr {$i + 1}]]
-    if {$j < 0} {set j end}
-    if {[regexp {area\s*:\s*([0-9.]+)} [string range $libtext $i $j] -> a]} {
-        return [format %.2f $a]
-    }
-    return ""
+    if {[catch {compare::kitvalue $::kitlib $cell area} a]} {return ""}
+    return [format %.2f $a]
 }
 proc verdict {f} {
     if {![file exists $f]} {return "–"}

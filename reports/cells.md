@@ -10,6 +10,7 @@ and the verdicts of `make test`. Area = sites × 0.46 × 2.72 um². Ratio = ours
 | `sky130_eh_sc_hd__th13_1` | A+B+C | 8 | 6 | 7.51 | or3_1 | 6.26 | 1.20 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th22_1` | AB, hold | 12 | 9 | 11.26 | maj3_1, Y fed back | 10.01 | 1.12 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th22_2` | AB, hold | 14 | 11 | 13.76 | maj3_2, Y fed back | 11.26 | 1.22 | pass / pass | pass | pass | pass | pass / pass |
+| `sky130_eh_sc_hd__th22ndr_1` | AB, hold | 12 | 19 | 23.77 | maj3_1, Y fed back | 10.01 | 2.37 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th23_1` | AB+AC+BC, hold | 14 | 15 | 18.77 | maj3 + or3 + a21o | 23.78 | 0.79 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th23w2_1` | A+BC, hold | 10 | 13 | 16.27 | a21o (A+BC) + or3 + a21o | 21.28 | 0.76 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th24comp_1` | AC+AD+BC+BD, hold | 12 | 16 | 20.02 | o22a ((A+B)(C+D)) + or4 + a21o | 23.78 | 0.84 | pass / pass | pass | pass | pass | pass / pass |
@@ -17,7 +18,8 @@ and the verdicts of `make test`. Area = sites × 0.46 × 2.72 um². Ratio = ours
 | `sky130_eh_sc_hd__th33w2_1` | AB+AC, hold | 10 | 13 | 16.27 | o21a (A(B+C)) + or3 + a21o | 21.28 | 0.76 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th34w2_1` | AB+AC+AD+BCD, hold | 18 | 19 | 23.77 | o31a (A(B+C+D)) + a31o (BCD + it) + or4 + a21o | 32.54 | 0.73 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th44_1` | ABCD, hold | 12 | 16 | 20.02 | and4 + or4 + a21o | 23.78 | 0.84 | pass / pass | pass | pass | pass | pass / pass |
+| `sky130_eh_sc_hd__th44ndr_1` | ABCD, hold | 16 | 20 | 25.02 | and4 + or4 + a21o | 23.78 | 1.05 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__th54w22_1` | ABC+ABD, hold | 12 | 16 | 20.02 | o211a (AB(C+D)) + or4 + a21o | 25.03 | 0.80 | pass / pass | pass | pass | pass | pass / pass |
 | `sky130_eh_sc_hd__thand0_1` | AB+AD+BC, hold | 16 | 18 | 22.52 | a22o (AB+BC) + a21o (AD + it) + or4 + a21o | 31.29 | 0.72 | pass / pass | pass | pass | pass | pass / pass |
 
-Proof (every gate in one ngspice session per corner against the Verilog models): tt: pass (14 gates, 0 disagreements, ngspice 1160.9 s (one session)); ss: pass (14 gates, 0 disagreements, ngspice 1166.9 s (one session))
+Proof (every gate in one ngspice session per corner against the Verilog models): tt: pass (16 gates, 0 disagreements, ngspice 221.7 s (one session)); ss: pass (16 gates, 0 disagreements, ngspice 216.3 s (one session))
