@@ -307,6 +307,33 @@ datasheets: $(DSDIR)/README.md $(foreach c,$(CELLS),$(DSDIR)/$(c).png) $(foreach
 	@cp $(DSDIR)/*.md $(DSDIR)/*.png docs/datasheets/
 	@echo "docs/datasheets/ updated"
 
+# ---- routed block (issue 6) ---------------------------------------------------
+# block/ncl_add4.v: a dual-rail 4-bit adder of every cell (block/README.md).
+# block-func simulates it (in 'make test'); 'make block' places and routes it
+# with OpenROAD-flow-scripts. 'make pinaccess' asks OpenROAD's detailed
+# router for an access point on every pin of every cell: the block cannot
+# route until it passes (block/README.md, status).
+FLOW_HOME  ?= /opt/orfs/flow
+export FLOW_HOME
+$(R)/block-func.res: block/ncl_add4.v block/tb_ncl_add4.v $(B)/$(LIB).v verify/check.tcl
+	@$(STAGE) "block-func ncl_add4 (512 vectors)" $(B)/block_func.log tclsh verify/check.tcl block-func $@ \
+	    netlist=block/ncl_add4.v tb=block/tb_ncl_add4.v models=$(B)/$(LIB).v dir=$(B)/block_func
+$(R)/damage.block_func_carry.res: $(B)/$(LIB).v
+define PINACCESS_RULES
+$(R)/$(1).pinaccess.res: $(B)/$(1)/$(1).lef verify/pinaccess.tcl verify/check.tcl
+	@$(STAGE) "pinaccess $(1)" $(B)/$(1)/pinaccess.log tclsh verify/check.tcl pinaccess $$@ cell=$(1) \
+	    lef=$(B)/$(1)/$(1).lef dir=$(B)/$(1)/pinaccess
+endef
+$(foreach c,$(CELLS),$(eval $(call PINACCESS_RULES,$(c))))
+PINACCESSRES := $(foreach c,$(CELLS),$(R)/$(c).pinaccess.res)
+.PHONY: pinaccess block
+pinaccess:
+	@$(MAKE) --no-print-directory -k -j$(NPROC) $(PINACCESSRES); tclsh tests/summary.tcl $(R) $(PINACCESSRES)
+block: $(B)/$(LIB).gds $(B)/$(LIB).lef
+	@mkdir -p $(B)/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk EH_ROOT=$(CURDIR) \
+	    WORK_HOME=$(CURDIR)/$(B)/block NUM_CORES=$(NPROC)
+
 # ---- tests -----------------------------------------------------------------
 CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
 CASES     := $(sort $(basename $(notdir $(wildcard tests/cases/*.case))))
@@ -322,7 +349,7 @@ $(R)/damage.%.res: tests/damage.sh all tests/damage/%.sh
 $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 	@$(STAGE) "functions vs the gate table" $(B)/functions.log tclsh tests/functions.tcl $@ tests/cases/ncl_gates.txt $(filter cells/%,$^)
 
-LIBRES    := $(R)/functions.res $(R)/datasheets-same.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
+LIBRES    := $(R)/functions.res $(R)/block-func.res $(R)/datasheets-same.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
 checks: $(CELLRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 NPROC     := $(shell nproc)

@@ -154,6 +154,48 @@ switch $check {
         foreach e $errs {puts "  $e"}
         verdict $resfile [expr {$n > 0 && [llength $errs] == 0}] $check [file tail $v] "$n models, [llength $errs] errors"
     }
+    block-func {
+        # the block's gate-level simulation (block/tb_ncl_add4.v): every
+        # (a, b, cin) through the four-phase handshake, against a + b + cin;
+        # our Verilog models with their specify delays, the kit's for the
+        # kit cells
+        set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+        set dir [opt dir]
+        file mkdir $dir
+        set net [opt netlist]
+        if {[catch {exec iverilog -g2012 -gspecify -DFUNCTIONAL -DUNIT_DELAY=#1 -I$kit -o $dir/tb.vvp \
+                        [opt tb] $net [opt models] $kit/primitives.v $kit/sky130_fd_sc_hd.v 2>@1} e]} {
+            puts $e
+            verdict $resfile 0 $check [file tail $net] "iverilog failed"
+        }
+        catch {exec vvp -n $dir/tb.vvp 2>@1} out
+        set lines [split $out \n]
+        foreach l [lrange [lsearch -all -inline -regexp $lines {^tb: }] 0 20] {puts $l}
+        set ok [regexp -line {^tb: PASS (\d+) vectors$} $out -> n]
+        set last [lindex [lsearch -all -inline -regexp $lines {^tb: (PASS|FAIL)}] end]
+        verdict $resfile [expr {$ok && $n == 512}] $check [file tail $net] [string range $last 4 end]
+    }
+    pinaccess {
+        # OpenROAD's detailed router looks for an access point on every
+        # signal pin of the cell, in all four row orientations
+        set cell [opt cell]
+        set dir [opt dir]
+        file mkdir $dir
+        set ::env(EH_LEF) [opt lef]
+        set ::env(EH_CELL) $cell
+        set ::env(EH_DIR) $dir
+        if {![info exists ::env(FLOW_HOME)]} {set ::env(FLOW_HOME) /opt/orfs/flow}
+        catch {exec openroad -no_init -exit $here/pinaccess.tcl 2>@1} out
+        set miss [lsort -unique [regexp -all -inline {No access point for u_\S+/\S+} $out]]
+        foreach m $miss {puts "  $m"}
+        set ok [regexp -line "^PINACCESS $cell ok" $out]
+        if {!$ok && ![regexp -line "^PINACCESS $cell fail" $out]} {
+            puts [join [lrange [split $out \n] end-15 end] \n]
+            verdict $resfile 0 $check $cell "pin_access did not run"
+        }
+        set pins [lsort -unique [lmap m $miss {lindex [split $m /] end}]]
+        verdict $resfile $ok $check $cell [expr {$ok ? "every pin reached in N FN FS S" : "no access point for [join $pins {, }]"}]
+    }
     same {
         # a committed view equals its regeneration byte for byte
         set a [opt committed]

@@ -1,0 +1,107 @@
+# ncl_add4 — the routed block (issue 6)
+
+A dual-rail (NCL) 4-bit ripple-carry adder with input and output registers,
+the four-phase acknowledge handshake and completion detection, written as a
+structural netlist of the library's cells (`ncl_add4.v`, 85 of ours, 5 kit
+cells). It is the proof that the library routes in a real block.
+
+**Status: blocked by the cells' pin access.** The netlist simulates correctly
+(below). Place-and-route with OpenROAD-flow-scripts runs through floorplan,
+placement and CTS, then stops at the detailed router's pin access with
+`[ERROR DRT-0073] No access point for <inst>/A`. The cause is inside the
+cells: see "Pin access" below.
+
+## Ports and handshake
+Every signal is a dual-rail pair `<x>1` / `<x>0` (both low = NULL).
+`a1/a0[3:0]`, `b1/b0[3:0]`, `cin1/cin0` in; `s1/s0[3:0]`, `cout1/cout0` out;
+`ko` = 1 asks the sender for DATA, 0 for NULL; `ki` = 1 from the receiver
+asks for DATA, 0 for NULL; `rst` = 1 pulls both registers' acknowledge
+inputs low. The environment holds its outputs NULL while `rst` is high, so
+every rail falls to NULL and `ko` rises.
+
+## Where each cell is used, and why
+| cell | n | where | why |
+|---|---|---|---|
+| th22_1 | 16 | input register, a and b rails | the NCL register: a rail passes when the acknowledge asks for it and holds until both fall |
+| th22_2 | 12 | input register cin rails; output register (s, cout) | cin fans out to four minterm gates of bit 0 and the completion gate; the output rails leave the block |
+| th33_1 | 8 | bit 0: one per minterm of (a, b, cin) | DIMS (delay-insensitive minterm synthesis), the textbook input-complete adder |
+| th13_1 | 4 | bit 0: s and carry rails, OR of three | each output rail is an OR of four mutually exclusive minterms: TH13 + TH12, no hysteresis needed |
+| th12_1 | 12 | bit 0 (4), completion of the a rails (4) and of s (4) | OR of two minterms; a rail pair's "DATA present" |
+| th12_2 | 4 | completion of the b rails | drives the MOS-NDR TH44's input pfets, twice a TH44's input capacitance (4.9 fF vs 2.4 fF, tt Liberty) |
+| th24comp_1 | 8 | bits 1 and 2: propagate p = a xor b, sum = p xor c | (A+B)(C+D) is the NCL XOR of two dual-rail pairs (the two impossible products vanish) |
+| thand0_1 | 2 | bit 1: carry | AB+BC+AD with A=a1, B=c1, C=p1, D=b1 gives a1 b1 + a1 c1 + p1 c1, the carry without a separate generate gate |
+| th54w22_1 | 2 | bit 2: generate g = a1 b1 and kill k = a0 b0 | AB(C+D): the product waits for the incoming carry to be present, so the carry out is input-complete |
+| th23w2_1 | 2 | bit 2: carry = g + p1 c | A + BC with the generate/kill weighted 2 |
+| th23_1 | 2 | bit 3: carry = majority(a, b, c) | the classic NCL full adder |
+| th34w2_1 | 2 | bit 3: sum | s1 = c0' (a1+b1+c1) + a1 b1 c1 from the carry out of the same bit (weight 2) |
+| th44_1 | 2 | completion trees: a rails, s rails | four "present" signals joined with hysteresis |
+| th44ndr_1 | 1 | completion tree: b rails | the MOS-NDR C-element as a completion gate (its use in the paper) |
+| th22ndr_1 | 1 | completion tree: joins the a and b trees | the same, two inputs |
+| th33w2_1 | 2 | last completion gate, input and output side | A(B+C) = TH22(A, TH12(B, C)) with the same hysteresis: folds the cin (cout) pair's TH12 into the tree's last gate |
+| kit inv_1 | 2 | ko = not(done_in); ki inverted for the reset gate | no NCL cell inverts |
+| kit nor2_1 | 2 | acknowledges gated by rst | the reset |
+| kit buf_2 | 1 | the input register's acknowledge, 18 loads | a buffer |
+
+Each full adder bit is built in another NCL style, so that every cell has a
+natural place; all four are correct for every input (simulation below).
+
+## Function (`make test`: `block-func`)
+`tb_ncl_add4.v` is a four-phase environment: the sender waits for `ko`,
+drives DATA then NULL; the receiver waits for all five output pairs DATA,
+checks them against a + b + cin, lowers `ki`, waits for NULL, raises `ki`.
+Both sides wait a pseudo-random 0-3 ns before each move. A rail pair at 11,
+an output moving while held, or a handshake stuck for 200 ns fails it.
+With our models (specify delays from the tt Liberty, `iverilog -gspecify`)
+and the kit's for the kit cells: `tb: PASS 512 vectors` (7.7 us simulated,
+0.3 s). Damage case `block_func_carry` (bit 2's carry gate reads the wrong
+rail): `FAIL`, caught.
+
+## Place and route (`make block`)
+`config.mk`: ORFS sky130hd, the netlist as it is (`SYNTH_NETLIST_FILES`),
+our cells through `ADDITIONAL_LEFS/LIBS/GDS` and in `DONT_USE_CELLS`, no port
+buffers, no timing-driven placement or repair, every instance `dont_touch`
+(`hooks.tcl`), 40 % utilisation. `ncl_add4.sdc` has a virtual clock only, so
+that STA times every path through our arcs.
+
+Measured (2026-12-16, NUM_CORES=2): floorplan, placement and CTS in 45 s.
+After CTS, every cell's instance count equals the source's (85 of ours, 2
+inv_1, 2 nor2_1, 1 buf_2; plus 30 tap cells from the flow). Then `5_1_grt`
+stops at the detailed router's pin access: DRT-0073 on 24 instance pins of
+14 of our cell types.
+
+## Pin access (the blocker)
+`make pinaccess` places each cell alone in the four row orientations on the
+platform's tracks and runs OpenROAD's `pin_access` (`verify/pinaccess.tcl`).
+Kit cells (nand2_1, a21oi_1, dfxtp_1) pass. Of ours, only th13_1 and
+th22ndr_1 pass; the other 14 have an input with no access point.
+
+The cause: an input pin is its gate pad's li1 in the pad band (y 0.995-1.325).
+A via there needs a met1 landing clear of the cell's met1 by 0.14 um. But
+the cell's met1 lanes w (0.915) and b (1.24) cross that band, as do the
+verticals that join n and p nodes between two pads 0.48 um apart, and the
+neighbouring pads' mcons. The router sees all of the cell's met1 as an
+obstruction, because the pins are li1 only.
+
+Work on the fix is on branch `wip/pin-access`:
+- the router keeps one via landing at every pin clear of met1;
+- a two-trunk route lets a net cross the band at one of its own columns.
+With it, 7 of 16 cells generate and pass `pinaccess` (th12_1, th13_1,
+th22ndr_1, th23w2_1, th33_1, th44_1, th44ndr_1). The other 9 (th12_2, th22_1,
+th22_2, th23_1, th24comp_1, th33w2_1, th34w2_1, th54w22_1, thand0_1) find no
+wiring. They need new row orders, or inputs that do not share their columns
+with met1, before the block can route.
+
+## Sign-off scripts (`signoff/`)
+These are ready for the routed GDS, but so far exercised only by hand, on
+two kit-only blocks routed by ORFS (156 and ~20 cells):
+- `drc_klayout.sh`: the kit deck, feol/beol/offgrid;
+- `drc_magic.tcl`: full style, each error placed inside a cell (proved by
+  checking that cell alone) or over it;
+- `lvs.sh`: Magic extraction, netgen against the powered netlist with our
+  CDLs and the kit's SPICE;
+- `sta.tcl`: both corners, fails on unlinked cells or unannotated nets;
+- `render.py`: the PNG.
+
+On those blocks each one was shown to fail on a damaged input: swapped pins,
+a changed W, a met1 spacing error, a short, a missing Liberty, a cut SPEF.
+They join `make test` when the block routes.
