@@ -82,7 +82,8 @@ verticals that join n and p nodes between two pads 0.48 um apart, and the
 neighbouring pads' mcons. The router sees all of the cell's met1 as an
 obstruction, because the pins are li1 only.
 
-Work on the fix is on branch `wip/pin-access`:
+Work on the fix is in `pin-access-wip.patch` (`git apply` it to the tcl/
+folder; also on branch `wip/pin-access`):
 - the router keeps one via landing at every pin clear of met1;
 - a two-trunk route lets a net cross the band at one of its own columns.
 With it, 7 of 16 cells generate and pass `pinaccess` (th12_1, th13_1,
