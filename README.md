@@ -53,6 +53,7 @@ copy them over with `make views` (LEF, Verilog), `make libviews` (Liberty),
 | `tools/` | stage timer, `explore.tcl` (proposes routable row orders for a cell's devices), `report.tcl`, `datasheet.tcl` |
 | `docs/` | circuit styles and their measurements; `datasheets/`: one generated page per cell |
 | `reports/` | `cells.md`: one table of every cell (`make report` after `make test`); `kit_compare.md`: ours against the kit composites |
+| `block/` | the routed block `ncl_add4` (issue 6): structural netlist of every cell, its four-phase testbench, the ORFS config, sign-off scripts; status in `block/README.md` |
 | `tests/` | bad-input cases (`cases/`), damage tests (`damage/`), the summary |
 | `lib/` | merged views (committed: LEF, Verilog, Liberty tt and ss) |
 | `build/` | everything generated (never committed) |
@@ -84,13 +85,27 @@ two orders and lowered back, a 4 uA disturb pushing each gate's state node
 against its held value mid-step, compared step by step with the same walk of
 the Verilog models in iverilog.
 
-**Time.** On 2 cores `make test` (220 checks, 16 cells) took 2890 s (48 min).
+**Time.** With the block's simulation and its damage case (222 checks),
+`CI=true bash .ci/run` on a clean clone took 469 s on 8 cores (2026-12-16,
+222 passed, 0 failed); not re-timed on 2 cores. Earlier, on 2 cores,
+`make test` (220 checks, 16 cells) took 2890 s (48 min).
 That was a clean clone with `CI=true taskset -c 0,1 bash .ci/run`, on
 2026-12-16, while a Monte Carlo run kept the other six cores busy. Within
 it:
 - the Liberty of both corners: 752 s + 1004 s of job time, 15 min on the
   2 cores;
 - the proof: 170 s of ngspice per corner.
+
+The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit
+adder using every cell) in iverilog with our models, all 512 (a, b, cin)
+through the four-phase handshake (`tb: PASS 512 vectors`).
+
+Not in `make test`, because it does not pass yet: `make pinaccess` asks
+OpenROAD's detailed router (`pin_access`) for an access point on every pin
+of every cell, in all four row orientations. Kit cells pass. Of ours, 2 of
+16 pass; the other 14 have an input pin no via can reach. So `make block`
+(ORFS place and route of the adder) stops at global route with DRT-0073.
+`block/README.md` has the cause and the work towards the fix.
 
 Each check is shown to fail on a damaged copy (`tests/damage/`), including
 the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and
