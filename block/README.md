@@ -101,7 +101,7 @@ two kit-only blocks routed by ORFS (156 and ~20 cells):
 - `lvs.sh`: Magic extraction, netgen against the powered netlist with our
   CDLs and the kit's SPICE;
 - `sta.tcl`: both corners, fails on unlinked cells or unannotated nets;
-- `render.py`: the PNG.
+- the PNG: not here; the block picture will come from `verify/render.py` (the one renderer, used for the datasheets), given the upper metals.
 
 On those blocks each one was shown to fail on a damaged input: swapped pins,
 a changed W, a met1 spacing error, a short, a missing Liberty, a cut SPEF.
