@@ -36,7 +36,12 @@ checks for them and installs the KLayout Python module if it is missing.
                         # Verilog, and the Liberty of both corners (characterized from the extracted cells)
     make test           # every check of every cell and of the library views, damage tests, bad-input cases
 
-`make test` ends with a line `N passed, N failed`. The committed views are
+`make test` ends with a line `N passed, N failed`. `UNMET.md` at the root is
+the one list of figures the project states as goals and has not met (cell,
+figure, goal, measured, and the run that measured it); `.ci/run` prints it
+after the tests and repeats the tally as its last line. A target with a check
+that is not in `make test` is a row there with its reason; a row leaves only
+with the run that meets it, and no release is tagged while the list holds one. The committed views are
 regenerated and compared byte for byte by the tests; after a deliberate change
 copy them over with `make views` (LEF, Verilog), `make libviews` (Liberty),
 `make compare` (`reports/kit_compare.md`) and `make datasheets`
