@@ -25,7 +25,7 @@ CELLS      := $(sort $(notdir $(wildcard cells/$(LIB)__*)))
 # merged views rebuild when a cell is added or removed
 CELLLIST   := $(B)/cells.list
 $(shell mkdir -p $(B); echo "$(CELLS)" | cmp -s - $(CELLLIST) || echo "$(CELLS)" > $(CELLLIST))
-GENSRC     := tcl/cellspec.tcl tcl/floorplan.tcl tcl/gen.tcl
+GENSRC     := tcl/cellspec.tcl tcl/floorplan.tcl tcl/route.tcl tcl/gen.tcl
 CHECKS     := drc-magic drc-klayout lvs rowinv kitxor func-tt func-ss lef-same
 
 .PHONY: all views test checks clean cases damage report
@@ -41,7 +41,7 @@ $(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(call BASEOF,$(1)) $(GENSRC)
 	@mkdir -p $(B)/$(1)
 	@$(STAGE) "layout $(1)" $(B)/$(1)/gen.log env EH_CELLFILE=cells/$(1)/$(1).tcl EH_OUTDIR=$(B)/$(1) \
 	    $(MAGIC) tcl/gen.tcl
-$(B)/$(1)/$(1).mag $(B)/$(1)/$(1).lef: $(B)/$(1)/$(1).gds ;
+$(B)/$(1)/$(1).mag $(B)/$(1)/$(1).lef $(B)/$(1)/$(1).wires: $(B)/$(1)/$(1).gds ;
 
 $(B)/$(1)/$(1)_arr.gds: $(B)/$(1)/$(1).gds verify/array.tcl
 	@$(STAGE) "benches $(1)" $(B)/$(1)/array.log env EH_TOP=$(1) EH_MAG=$(B)/$(1)/$(1).mag EH_OUTDIR=$(B)/$(1) \
@@ -319,16 +319,37 @@ $(R)/block-func.res: block/ncl_add4.v block/tb_ncl_add4.v $(B)/$(LIB).v verify/c
 	@$(STAGE) "block-func ncl_add4 (512 vectors)" $(B)/block_func.log tclsh verify/check.tcl block-func $@ \
 	    netlist=block/ncl_add4.v tb=block/tb_ncl_add4.v models=$(B)/$(LIB).v dir=$(B)/block_func
 $(R)/damage.block_func_carry.res: $(B)/$(LIB).v
+
+# Two settings (verify/pinaccess.tcl): 'alone' (the cell in N FN FS S, 4
+# sites apart) and 'crowded' (abutting itself and the kit cells PINKIT, plain
+# and mirrored, on both sides, in both row flips; every pin of every instance
+# must be reached, and no neighbour may block an access via pin_access chose).
+# The kit cells themselves are checked the same way: the reference line.
+PINKIT     := inv_1 nand2_1 a21oi_1 dfxtp_1
+PINSETTINGS := alone crowded
+KITLEF     := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
+PINKITCELLS := $(foreach k,$(PINKIT),sky130_fd_sc_hd__$(k))
 define PINACCESS_RULES
-$(R)/$(1).pinaccess.res: $(B)/$(1)/$(1).lef verify/pinaccess.tcl verify/check.tcl
-	@$(STAGE) "pinaccess $(1)" $(B)/$(1)/pinaccess.log tclsh verify/check.tcl pinaccess $$@ cell=$(1) \
-	    lef=$(B)/$(1)/$(1).lef dir=$(B)/$(1)/pinaccess
+$(R)/$(1).pinaccess-%.res: $(B)/$(1)/$(1).lef $(wildcard $(KITLEF)) verify/pinaccess.tcl verify/check.tcl
+	@$(STAGE) "pinaccess-$$* $(1)" $(B)/$(1)/pinaccess-$$*.log tclsh verify/check.tcl pinaccess $$@ cell=$(1) \
+	    setting=$$* lef=$(B)/$(1)/$(1).lef dir=$(B)/$(1)/pinaccess-$$* kitlef=$(KITLEF) kit="$(PINKITCELLS)"
 endef
 $(foreach c,$(CELLS),$(eval $(call PINACCESS_RULES,$(c))))
-PINACCESSRES := $(foreach c,$(CELLS),$(R)/$(c).pinaccess.res)
+define PINKIT_RULES
+$(R)/kit.$(1).pinaccess-%.res: $(wildcard $(KITLEF)) verify/pinaccess.tcl verify/check.tcl
+	@$(STAGE) "pinaccess-$$* kit $(1)" $(B)/kit/$(1)/pinaccess-$$*.log tclsh verify/check.tcl pinaccess $$@ \
+	    cell=sky130_fd_sc_hd__$(1) setting=$$* lef=$(KITLEF) dir=$(B)/kit/$(1)/pinaccess-$$* kitlef=$(KITLEF) \
+	    kit="$(PINKITCELLS)"
+endef
+$(foreach k,$(PINKIT),$(eval $(call PINKIT_RULES,$(k))))
+PINACCESSRES    := $(foreach c,$(CELLS),$(foreach s,$(PINSETTINGS),$(R)/$(c).pinaccess-$(s).res))
+PINACCESSKITRES := $(foreach k,$(PINKIT),$(foreach s,$(PINSETTINGS),$(R)/kit.$(k).pinaccess-$(s).res))
+$(foreach k,pinaccess_alone_pin_covered pinaccess_crowded_pin_covered pinaccess_crowded_edge_metal,$(R)/damage.$(k).res): \
+    verify/pinaccess.tcl verify/check.tcl tests/damage/pinaccess.inc tests/damage/lef_obs.tcl
 .PHONY: pinaccess block
 pinaccess:
-	@$(MAKE) --no-print-directory -k -j$(NPROC) $(PINACCESSRES); tclsh tests/summary.tcl $(R) $(PINACCESSRES)
+	@$(MAKE) --no-print-directory -k -j$(NPROC) $(PINACCESSKITRES) $(PINACCESSRES); \
+	 tclsh tests/summary.tcl $(R) $(PINACCESSKITRES) $(PINACCESSRES)
 block: $(B)/$(LIB).gds $(B)/$(LIB).lef
 	@mkdir -p $(B)/block
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk EH_ROOT=$(CURDIR) \

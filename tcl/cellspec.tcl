@@ -8,8 +8,13 @@
 #   pin     NAME DIR                   signal pin, DIR input|output, in port order
 #   device  NAME MODEL {d g s b} W ?L? ?NF?
 #                                      one transistor, kit model name, W/L in um
-#   row     n|p {DEV DEV ...}          placement left to right; each device is
-#                                      flipped so that neighbours share a node
+#   row     n|p {DEV DEV | DEV ...}    placement left to right; each device is
+#                                      flipped so that neighbours share a node;
+#                                      '|' is a diffusion break: the chain ends
+#                                      and a new one starts (the columns on
+#                                      either side stand farther apart, in
+#                                      both rows). Devices of a row may have
+#                                      different W
 #   link    NET K                      li1 joining n-row node K to p-row node K
 #                                      through the pad band: outboard of the
 #                                      end gate at node 0 or the last node, at
@@ -220,7 +225,11 @@ proc cellspec::check {} {
     }
     set placed {}
     dict for {r devs} [dict get $spec rows] {
+        if {[lindex $devs 0] eq "|" || [lindex $devs end] eq "|" || [string match "*| |*" [join $devs " "]]} {
+            failat $spec row$r "cell $name: row $r: a break '|' stands between two devices"
+        }
         foreach d $devs {
+            if {$d eq "|"} continue
             if {![dict exists $spec devices $d]} {failat $spec row$r "cell $name: row $r places unknown device $d"}
             if {[dict get $spec devices $d type] ne $r} {failat $spec row$r "cell $name: device $d placed in row $r"}
             if {$d in $placed} {failat $spec row$r "cell $name: device $d placed twice"}
@@ -230,7 +239,7 @@ proc cellspec::check {} {
     foreach d [dict get $spec order] {
         if {$d ni $placed} {failat $spec $d "cell $name: device $d is never placed in a row"}
     }
-    if {[llength [dict get $spec rows n]] != [llength [dict get $spec rows p]]} {
+    if {[llength [cellspec::devsof $spec n]] != [llength [cellspec::devsof $spec p]]} {
         failat $spec rowp "cell $name: rows n and p must have the same number of gate columns"
     }
     # Count terminals per net; a net on one terminal only is a dangling net.
@@ -272,21 +281,49 @@ proc cellspec::check {} {
     if {[dict get $spec function] eq ""} {fail "cell $name: no 'function'"}
 }
 
-# Order the devices of one row: orient each so neighbours share a node.
-# Returns {nodes gates devs flips}: nodes has one more entry than gates.
+# the devices of row r, breaks left out
+proc cellspec::devsof {spec r} {
+    return [lsearch -all -inline -not -exact [dict get $spec rows $r] |]
+}
+
+# Order the devices of one row: orient each so neighbours share a node; a
+# break '|' starts a new chain. Returns {bounds gates devs flips}: gates and
+# devs have one entry per gate column; bounds has one entry per column
+# boundary (ncol + 1): the net of the node there, or two nets {left right}
+# where the row breaks.
 proc cellspec::rowchain {spec r} {
-    set devs [dict get $spec rows $r]
-    set first [dict get $spec devices [lindex $devs 0]]
-    set err ""
-    # the first device may face either way: take the one that chains through
-    foreach flip0 {0 1} {
-        if {[catch {cellspec::chain $spec $r $devs $flip0} res]} {
-            if {$err eq ""} {set err $res}
-            continue
-        }
-        return $res
+    set segs {{}}
+    foreach d [dict get $spec rows $r] {
+        if {$d eq "|"} {lappend segs {}} else {lset segs end [concat [lindex $segs end] [list $d]]}
     }
-    error $err
+    set bounds {}
+    set gates {}
+    set devs {}
+    set flips {}
+    foreach seg $segs {
+        set err ""
+        set res ""
+        # the first device may face either way: take the one that chains through
+        foreach flip0 {0 1} {
+            if {[catch {cellspec::chain $spec $r $seg $flip0} res]} {
+                if {$err eq ""} {set err $res}
+                set res ""
+                continue
+            }
+            break
+        }
+        if {$res eq ""} {error $err {} CELLSPEC}
+        lassign $res nodes g d f
+        if {[llength $bounds]} {
+            lset bounds end [list [lindex $bounds end] [lindex $nodes 0]]
+            set nodes [lrange $nodes 1 end]
+        }
+        lappend bounds {*}$nodes
+        lappend gates {*}$g
+        lappend devs {*}$d
+        lappend flips {*}$f
+    }
+    return [list $bounds $gates $devs $flips]
 }
 
 proc cellspec::chain {spec r devs flip0} {
@@ -311,7 +348,7 @@ proc cellspec::chain {spec r devs flip0} {
                 lappend nodes $a
                 lappend flips 1
             } else {
-                cellspec::failat $spec row$r "cell [dict get $spec name]: row $r: device [lindex $devs $i] shares no node with [lindex $devs [expr {$i-1}]] (net $left); diffusion breaks are not supported"
+                cellspec::failat $spec row$r "cell [dict get $spec name]: row $r: device [lindex $devs $i] shares no node with [lindex $devs [expr {$i-1}]] (net $left); put a break '|' between them"
             }
         }
         lappend gates [dict get $dev g]

@@ -15,13 +15,6 @@ source $here/route.tcl
 
 namespace eval gen {}
 
-# shapes that make up each pin, for the port labels (LEF takes label areas)
-proc gen::pinrect {net layer x1 y1 x2 y2} {
-    variable pinshapes
-    dict lappend pinshapes $net [list $layer $x1 $y1 $x2 $y2]
-    gen::rect $layer $x1 $y1 $x2 $y2
-}
-
 proc gen::rect {layer x1 y1 x2 y2} {
     box values [fp::fmt $x1]um [fp::fmt $y1]um [fp::fmt $x2]um [fp::fmt $y2]um
     paint $layer
@@ -58,135 +51,169 @@ proc gen::cellbbox {cell} {
     return [list [expr {[lindex $v 0]*$s}] [expr {[lindex $v 1]*$s}] [expr {[lindex $v 2]*$s}] [expr {[lindex $v 3]*$s}]]
 }
 
+# The layout as a list of named steps (each a procedure below), run in
+# order on one state dict: spec, plan, route, name.
+namespace eval gen {variable steps {devices contacts poly wiring frame labels}}
+
 proc gen::build {cellfile outdir} {
+    variable steps
     set spec [cellspec::load $cellfile]
-    set plan [fp::plan $spec]
-    variable pinshapes [dict create]
-    set name [dict get $spec name]
-    set W [dict get $plan W]
-    set H $fp::H
+    # the router tries a few column offsets (fp::offsets), first that wires
+    set err ""
+    set t [time {
+        foreach g0 [fp::offsets $spec] {
+            set plan [fp::plan $spec $g0]
+            if {![catch {route::route $spec $plan} rt opts]} {set err ""; break}
+            if {[dict get $opts -errorcode] ne "ROUTE"} {return -options $opts $rt}
+            set err $rt
+        }
+    }]
+    if {$err ne ""} {cellspec::failat $spec rown $err}
+    variable routetime [expr {[lindex $t 0] / 1e6}]
+    set st [dict create spec $spec plan $plan route $rt name [dict get $spec name]]
+    foreach step $steps {set st [gen::$step $st]}
+    gen::wires $st $outdir
+    return [dict get $st name]
+}
+
+# devices from the kit's generators, placed on the columns, flattened
+proc gen::devices {st} {
+    dict with st {}
     set tmp ${name}__flat
     load $tmp -silent
     box values 0 0 0 0
-
-    # --- devices -------------------------------------------------------
     set gx [dict get $plan gx]
     set dcol [dict get $plan dcol]
     foreach r {n p} {
-        set devs [dict get $plan ${r}devs]
+        set devs [dict get $plan rows $r devs]
         for {set k 0} {$k < [llength $devs]} {incr k} {
             set dev [dict get $spec devices [lindex $devs $k]]
             set w [dict get $dev w]
             set l [dict get $dev l]
-            set y [expr {$r eq "n" ? $fp::NTOP - $w / 2.0 : $fp::PBOT + $w / 2.0}]
+            set y [expr {$r eq "n" ? $fp::NTOP - $w / 2.0 : $fp::PTOP - $w / 2.0}]
             set gtd [fp::r5 [expr {[lindex $dcol $k] - $l / 2.0}]]
             gen::device $dev [lindex $gx $k] $y $gtd
         }
     }
-    # flatten the generated devices into one cell
     select top cell
     flatten $name
     load $name -silent
     cellname delete $tmp
     box values 0 0 0 0
-
     # the pfet generator wells its whole device: keep nwell to the row's edge
-    box values -1um -1um [fp::fmt [expr {$W + 1}]]um 1.305um
+    set W [dict get $plan W]
+    box values -1um -1um [fp::fmt [expr {$W + 1}]]um ${fp::NWELL}um
     erase nwell
+    return $st
+}
 
-    # --- gate straps and pads -----------------------------------------
-    set nodes [dict get $plan nx]
+# the generator's diffusion contacts and li1 give way to one strip per node
+# (fp::nodecontacts); a width step keeps the poly-to-diffusion space; a node
+# that spans a break of the other row gets diffusion between its columns
+proc gen::contacts {st} {
+    dict with st {}
+    set W [dict get $plan W]
+    box values -1um -1um [fp::fmt [expr {$W + 1}]]um 3.72um
+    erase ndiffc
+    erase pdiffc
+    erase li
+    set gx [dict get $plan gx]
+    set dcol [dict get $plan dcol]
+    foreach r {n p} diff {ndiff pdiff} cont {ndiffc pdiffc} top [list $fp::NTOP $fp::PTOP] {
+        set rows [dict get $plan rows $r]
+        set widths [dict get $rows widths]
+        set nodes [dict get $rows nodes]
+        # diffusion back under the contact columns of each device
+        for {set k 0} {$k < [llength $widths]} {incr k} {
+            set w [lindex $widths $k]
+            foreach x [list [expr {[lindex $gx $k] - [lindex $dcol $k]}] [expr {[lindex $gx $k] + [lindex $dcol $k]}]] {
+                gen::rect $diff [expr {$x - 0.085}] [expr {$top - $w}] [expr {$x + 0.085}] $top
+            }
+        }
+        # width steps at shared nodes: the wider diffusion stops 0.09 past
+        # the node where the narrower gate's poly runs on field
+        for {set k 0} {$k < [llength $widths] - 1} {incr k} {
+            if {($k + 1) in [dict get $plan breaks]} continue
+            set wl [lindex $widths $k]; set wr [lindex $widths [expr {$k+1}]]
+            if {abs($wl - $wr) < 1e-9} continue
+            set x [expr {[lindex $gx $k] + [lindex $dcol $k]}]
+            set lo [expr {$top - max($wl, $wr)}]
+            set hi [expr {$top - min($wl, $wr)}]
+            if {$wl > $wr} {
+                gen::unpaint $diff [expr {$x + 0.09}] $lo [expr {$x + 0.3}] $hi
+            } else {
+                gen::unpaint $diff [expr {$x - 0.3}] $lo [expr {$x - 0.09}] $hi
+            }
+        }
+        # a node on both sides of a break of the other row: diffusion between
+        for {set i 0} {$i < [llength $nodes] - 1} {incr i} {
+            lassign [lindex $nodes $i] xa na ba
+            lassign [lindex $nodes [expr {$i+1}]] xb nb bb
+            if {$ba != $bb || $na ne $nb} continue
+            set w [expr {min([lindex $widths [expr {$ba-1}]], [lindex $widths $ba])}]
+            gen::rect $diff $xa [expr {$top - $w}] $xb $top
+        }
+        for {set i 0} {$i < [llength $nodes]} {incr i} {
+            lassign [fp::nodecontacts $plan $r $i] strip ys
+            set x [lindex $nodes $i 0]
+            foreach y $ys {
+                gen::rect $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+        }
+    }
+    # every fixed li1 shape: rails, strips, pads, links (route::fixed)
+    foreach s [dict get $route fixed] {
+        lassign $s layer rect
+        if {$layer eq "li"} {gen::rect li {*}$rect}
+    }
+    return $st
+}
+
+# gate straps from the n gate to the p gate, poly pads, bridges
+proc gen::poly {st} {
+    dict with st {}
+    set gx [dict get $plan gx]
     for {set k 0} {$k < [llength $gx]} {incr k} {
         set x [lindex $gx $k]
-        set wn [dict get $spec devices [lindex [dict get $plan ndevs] $k] w]
-        set wp [dict get $spec devices [lindex [dict get $plan pdevs] $k] w]
-        # poly from the n gate top to the p gate bottom, as wide as the
-        # shorter gate so long gates leave no notch against the pad
-        set ln [dict get $spec devices [lindex [dict get $plan ndevs] $k] l]
-        set lp [dict get $spec devices [lindex [dict get $plan pdevs] $k] l]
-        set hs [expr {min($ln, $lp) / 2.0}]
-        gen::rect poly [expr {$x - $hs}] $fp::NTOP [expr {$x + $hs}] $fp::PBOT
+        set nd [dict get $spec devices [lindex [dict get $plan ndevs] $k]]
+        set pd [dict get $spec devices [lindex [dict get $plan pdevs] $k]]
+        # as wide as the shorter gate, so long gates leave no notch at the pad
+        set hs [expr {min([dict get $nd l], [dict get $pd l]) / 2.0}]
+        gen::rect poly [expr {$x - $hs}] $fp::NTOP [expr {$x + $hs}] [expr {$fp::PTOP - [dict get $pd w]}]
         gen::rect poly [expr {$x - 0.135}] [expr {$fp::PADY - 0.165}] [expr {$x + 0.135}] [expr {$fp::PADY + 0.165}]
-        gen::rect li   [expr {$x - 0.085}] [expr {$fp::PADY - 0.165}] [expr {$x + 0.085}] [expr {$fp::PADY + 0.165}]
         gen::rect pc   [expr {$x - 0.085}] [expr {$fp::PADY - 0.085}] [expr {$x + 0.085}] [expr {$fp::PADY + 0.085}]
     }
-    # a bridge: two neighbouring columns of one net joined in poly
     foreach k [dict get $plan bridges] {
         gen::rect poly [lindex $gx $k] [expr {$fp::PADY - 0.165}] [lindex $gx [expr {$k+1}]] [expr {$fp::PADY + 0.165}]
     }
-    # input pins reach sideways to their track on a strip as tall as an mcon
-    dict for {p v} [dict get $plan pinpads] {
-        lassign $v k t
-        set x [lindex $gx $k]
-        gen::pinrect $p li [expr {min($x, $t) - 0.085}] 1.105 [expr {max($x, $t) + 0.085}] 1.275
-        gen::pinrect $p li [expr {$x - 0.085}] [expr {$fp::PADY - 0.165}] [expr {$x + 0.085}] [expr {$fp::PADY + 0.165}]
-    }
+    return $st
+}
 
-    # --- supply nodes to the li1 rails ---------------------------------
-    foreach r {n p} rail {VGND VPWR} {
-        set nets [dict get $plan ${r}nodes]
-        for {set k 0} {$k < [llength $nets]} {incr k} {
-            set net [lindex $nets $k]
-            if {$net in {VGND VPWR} && $net ne $rail} {
-                cellspec::failat $spec row$r "cell $name: row $r node $k is on $net; only $rail reaches row $r"
-            }
-            if {$net ne $rail} continue
-            set x [lindex $nodes $k]
-            set w [dict get $spec devices [lindex [dict get $plan ${r}devs] [expr {min($k, [llength $nets] - 2)}]] w]
-            if {$r eq "n"} {
-                gen::rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$fp::NTOP - $w + 0.1}]
-            } else {
-                gen::rect li [expr {$x - 0.085}] [expr {$fp::PBOT + $w - 0.1}] [expr {$x + 0.085}] $H
-            }
+# the router's li1, mcon and met1
+proc gen::wiring {st} {
+    dict with st {}
+    dict for {net ws} [dict get $route wires] {
+        foreach s $ws {
+            lassign $s layer rect
+            gen::rect [dict get {li li m1 m1 mcon mcon} $layer] {*}$rect
         }
     }
+    return $st
+}
 
-    # --- links: n node to p node outboard of the end gate ---------------
-    foreach {side v} [dict get $plan links] {
-        lassign $v net xo xn
-        set a [expr {min($xo, $xn) - 0.085}]
-        set b [expr {max($xo, $xn) + 0.085}]
-        gen::pinrect $net li $a [gen::nlibot $spec $plan $side] $b [expr {$fp::NTOP + 0.02}]
-        gen::pinrect $net li [expr {$xo - 0.085}] [expr {$fp::NTOP + 0.02}] [expr {$xo + 0.085}] [expr {$fp::PBOT - 0.02}]
-        gen::pinrect $net li $a [expr {$fp::PBOT - 0.02}] $b [gen::plitop $spec $plan $side]
-    }
-
-    # inner links: straight li1 at the node through the band
-    dict for {k net} [dict get $plan inner] {
-        set x [lindex $nodes $k]
-        set wn [dict get $spec devices [lindex [dict get $plan ndevs] $k] w]
-        if {[dict exists $spec pins $net]} {
-            gen::pinrect $net li [expr {$x - 0.085}] [expr {$fp::NTOP - 0.1}] [expr {$x + 0.085}] [expr {$fp::PBOT + 0.1}]
-        } else {
-            gen::rect li [expr {$x - 0.085}] [expr {$fp::NTOP - 0.1}] [expr {$x + 0.085}] [expr {$fp::PBOT + 0.1}]
-        }
-    }
-
-    # --- met1 wiring, derived from the nets (route.tcl) -----------------
-    dict for {net r} [route::route $spec $plan] {
-        lassign $r lane rects mcons
-        foreach rc $rects {gen::rect m1 {*}$rc}
-        foreach m $mcons {
-            lassign $m x y term
-            gen::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            if {[string index $term 0] eq "p"} {
-                # the p strip stretched to its mcon where the strip is short
-                gen::rect li [expr {$x - 0.085}] 1.55 [expr {$x + 0.085}] [expr {$y + 0.085}]
-            }
-        }
-    }
-
-    # --- row frame -----------------------------------------------------
-    gen::rect li 0 -0.085 $W 0.085
-    gen::rect li 0 [expr {$H - 0.085}] $W [expr {$H + 0.085}]
+# rails, wells, mask hints, LEF properties
+proc gen::frame {st} {
+    dict with st {}
+    set W [dict get $plan W]
+    set H $fp::H
     for {set x 0.23} {$x < $W} {set x [expr {$x + 0.46}]} {
         gen::rect mcon [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
         gen::rect mcon [expr {$x - 0.085}] [expr {$H - 0.085}] [expr {$x + 0.085}] [expr {$H + 0.085}]
     }
-    gen::pinrect VGND metal1 0 -0.24 $W 0.24
-    gen::pinrect VPWR metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
-    gen::pinrect VPB nwell -0.19 1.305 [expr {$W + 0.19}] 2.91
-    gen::pinrect VNB pwell 0 -0.19 $W 1.305
+    gen::rect metal1 0 -0.24 $W 0.24
+    gen::rect metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
+    gen::rect nwell -0.19 $fp::NWELL [expr {$W + 0.19}] 2.91
+    gen::rect pwell 0 -0.19 $W $fp::NWELL
     set u [expr {round($W / 0.005)}]
     # mask hints (5 nm units): implants, hvtp and the npc band as the kit's
     property MASKHINTS_NSDM 0 -38 $u 203
@@ -198,8 +225,26 @@ proc gen::build {cellfile outdir} {
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"
+    return $st
+}
 
-    # --- labels and ports in the kit's order ---------------------------
+# ports in the kit's order (every li1 shape of a signal pin carries its
+# label, the rails and wells theirs); internal nets keep their names
+proc gen::labels {st} {
+    dict with st {}
+    set W [dict get $plan W]
+    set H $fp::H
+    # a signal pin's label sits on its via landing (Magic gives the port
+    # all li1 connected to it)
+    set shapes [dict create]
+    dict for {net a} [dict get $route access] {
+        lassign $a x y
+        dict set shapes $net [list [list locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]]]
+    }
+    dict set shapes VGND [list [list metal1 0 -0.24 $W 0.24]]
+    dict set shapes VPWR [list [list metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]]]
+    dict set shapes VPB [list [list nwell -0.19 $fp::NWELL [expr {$W + 0.19}] 2.91]]
+    dict set shapes VNB [list [list pwell 0 -0.19 $W $fp::NWELL]]
     set idx 1
     set order {}
     dict for {p dir} [dict get $spec pins] {if {$dir eq "input"} {lappend order $p}}
@@ -213,29 +258,26 @@ proc gen::build {cellfile outdir} {
             VPB  {set use "power bidirectional"}
             default {set use "signal [dict get $spec pins $p]"}
         }
-        if {![dict exists $pinshapes $p]} {error "cell $name: pin $p has no shape"}
-        foreach r [dict get $pinshapes $p] {
+        if {![dict exists $shapes $p]} {error "cell $name: pin $p has no shape"}
+        foreach r [dict get $shapes $p] {
             lassign $r layer x1 y1 x2 y2
-            if {$layer eq "li"} {set layer locali}
             box values [fp::fmt $x1]um [fp::fmt $y1]um [fp::fmt $x2]um [fp::fmt $y2]um
             label $p FreeSans 0.1um 0 0 0 c $layer
-            select area label
-            port make $idx
-            port use [lindex $use 0]
-            port class [lindex $use 1]
-            if {[lindex $use 2] eq "abutment"} {port shape abutment}
-            select clear
         }
+        # by name: a well's box holds other labels too
+        port $p make $idx
+        port $p index $idx
+        port $p use [lindex $use 0]
+        port $p class [lindex $use 1]
+        if {[lindex $use 2] eq "abutment"} {port $p shape abutment}
         incr idx
     }
-    # internal nets keep their schematic names in the extracted netlist
     set named [concat $order VGND VPWR]
-    foreach r {n p} y {0.59 1.98} {
-        set nets [dict get $plan ${r}nodes]
-        for {set k 0} {$k < [llength $nets]} {incr k} {
-            set net [lindex $nets $k]
+    # on the strip's li1 beside its contacts
+    foreach r {n p} y [list [expr {$fp::NMCY - 0.16}] [expr {$fp::PLICY - 0.13}]] {
+        foreach node [dict get $plan rows $r nodes] {
+            lassign $node x net
             if {$net in $named} continue
-            set x [lindex $nodes $k]
             box values [fp::fmt $x]um [fp::fmt $y]um [fp::fmt $x]um [fp::fmt $y]um
             label $net FreeSans 0.1um 0 0 0 c locali
             lappend named $net
@@ -243,19 +285,27 @@ proc gen::build {cellfile outdir} {
     }
     select clear
     select top cell
-    return $name
+    return $st
 }
 
-# bottom of the n li1 strip / top of the p li1 strip at an end node
-proc gen::nlibot {spec plan side} {
-    set k [expr {$side eq "l" ? 0 : "end"}]
-    set w [dict get $spec devices [lindex [dict get $plan ndevs] $k] w]
-    return [expr {$fp::NTOP - $w + 0.06}]
+# the wiring as data (for the damage tests and reports): <outdir>/<cell>.wires
+proc gen::wires {st outdir} {
+    dict with st {}
+    file mkdir $outdir
+    set fh [open [file join $outdir .stage.$name.wires] w]
+    set fw [dict create]
+    dict for {net ws} [dict get $route wires] {
+        dict set fw $net [lmap s $ws {list [lindex $s 0] [lmap v [lindex $s 1] {fp::fmt $v}]}]
+    }
+    puts $fh [list gx [dict get $plan gx] nx [dict get $plan nx] gates [dict get $plan gates] W [dict get $plan W] \
+                  g0 [dict get $plan g0] access [dict get $route access] tries [dict get $route tries] \
+                  routetime [format %.2f $gen::routetime] wires $fw]
+    close $fh
 }
-proc gen::plitop {spec plan side} {
-    set k [expr {$side eq "l" ? 0 : "end"}]
-    set w [dict get $spec devices [lindex [dict get $plan pdevs] $k] w]
-    return [expr {$fp::PBOT + $w - 0.06}]
+
+proc gen::unpaint {layer x1 y1 x2 y2} {
+    box values [fp::fmt $x1]um [fp::fmt $y1]um [fp::fmt $x2]um [fp::fmt $y2]um
+    erase $layer
 }
 
 # Magic gives a pin all the geometry connected to its label, met1 included.
@@ -302,6 +352,14 @@ proc gen::lefli1 {file} {
             set moved {}
             continue
         }
+        # an OBS without met1, or no OBS at all: give the met1 its own
+        if {[llength $moved] && (([info exists obs] && $l eq "  END") || (![info exists obs] && [regexp {^END \S+$} $l]))} {
+            if {![info exists obs]} {lappend out "  OBS"}
+            lappend out "      LAYER met1 ;"
+            foreach r $moved {lappend out "        $r"}
+            if {![info exists obs]} {lappend out "  END"}
+            set moved {}
+        }
         lappend out $l
     }
     if {[llength $moved]} {error "LEF $file: met1 of a signal pin found no met1 OBS to go to"}
@@ -328,6 +386,7 @@ proc gen::write {name outdir} {
     foreach ext {mag gds lef} {
         file rename -force $stage/$name.$ext $outdir/$name.$ext
     }
+    file rename -force $outdir/.stage.$name.wires $outdir/$name.wires
     file delete -force $stage
 }
 
@@ -340,7 +399,8 @@ if {[info exists env(EH_CELLFILE)]} {
     } err]} {
         puts stderr "ERROR: $err"
         # nothing half-written stays behind
-        catch {file delete -force [file join $outdir .stage.[file rootname [file tail $cellfile]]]}
+        set base [file rootname [file tail $cellfile]]
+        catch {file delete -force [file join $outdir .stage.$base] [file join $outdir .stage.$base.wires]}
         exit 1
     }
     puts "generated $name"

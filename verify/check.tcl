@@ -177,24 +177,100 @@ switch $check {
     }
     pinaccess {
         # OpenROAD's detailed router looks for an access point on every
-        # signal pin of the cell, in all four row orientations
+        # signal pin of the cell (verify/pinaccess.tcl). setting=alone: the
+        # cell alone in the four row orientations; setting=crowded: abutting
+        # itself and the kit cells kit= (from kitlef=), plain and mirrored,
+        # on both sides, in both row flips; every pin of every instance
+        # (the kit's too) must be reached.
         set cell [opt cell]
+        set setting [opt setting]
         set dir [opt dir]
+        set check pinaccess-$setting
         file mkdir $dir
         set ::env(EH_LEF) [opt lef]
         set ::env(EH_CELL) $cell
         set ::env(EH_DIR) $dir
-        if {![info exists ::env(FLOW_HOME)]} {set ::env(FLOW_HOME) /opt/orfs/flow}
-        catch {exec openroad -no_init -exit $here/pinaccess.tcl 2>@1} out
-        set miss [lsort -unique [regexp -all -inline {No access point for u_\S+/\S+} $out]]
-        foreach m $miss {puts "  $m"}
-        set ok [regexp -line "^PINACCESS $cell ok" $out]
-        if {!$ok && ![regexp -line "^PINACCESS $cell fail" $out]} {
-            puts [join [lrange [split $out \n] end-15 end] \n]
-            verdict $resfile 0 $check $cell "pin_access did not run"
+        set ::env(EH_SETTING) $setting
+        switch $setting {
+            alone {}
+            crowded {
+                set ::env(EH_KITLEF) [opt kitlef]
+                set ::env(EH_KIT) [opt kit]
+            }
+            default {verdict $resfile 0 pinaccess $cell "setting '$setting' is neither alone nor crowded"}
         }
-        set pins [lsort -unique [lmap m $miss {lindex [split $m /] end}]]
-        verdict $resfile $ok $check $cell [expr {$ok ? "every pin reached in N FN FS S" : "no access point for [join $pins {, }]"}]
+        if {![info exists ::env(FLOW_HOME)]} {set ::env(FLOW_HOME) /opt/orfs/flow}
+        set t [time {set rc [catch {exec openroad -no_init -exit $here/pinaccess.tcl 2>@1} out]}]
+        set secs [format %.1fs [expr {[lindex $t 0] / 1e6}]]
+        set lines [split $out \n]
+        # the pins it names: DRT-0073 (no access point) or an audit finding
+        # (lost), a neighbour's metal on the chosen access via (blocked)
+        set lost {}
+        set blocked {}
+        foreach l $lines {
+            if {[regexp {No access point for (\S+)/(\S+)} $l -> i p]
+                || [regexp {^PAAUDIT (\S+)/(\S+) } $l -> i p]} {
+                lappend lost $i/$p
+            }
+            if {[regexp {^PANEIGHBOUR (\S+)/(\S+) (.*)$} $l -> i p w] && ![dict exists $blocked $i/$p]} {
+                dict set blocked $i/$p $w
+            }
+        }
+        set lost [lsort -unique $lost]
+        foreach l $lines {
+            if {[regexp {^PAINST \S+ \S+ \S+ dut |^(PADRC|PANEIGHBOUR|PAAUDIT) |DRT-0073|DRT-0085} $l]} {puts "  $l"}
+        }
+        set ok [regexp -line "^PINACCESS $cell $setting ok (\\d+) (\\d+)\$" $out -> ninst npins]
+        set failed [regexp -line "^PINACCESS $cell $setting fail (.*)\$" $out -> why]
+        # a run that did not finish is no verdict of pin_access: FAIL
+        if {(!$ok && !$failed) || ($ok && $rc)} {
+            puts [join [lrange $lines end-15 end] \n]
+            verdict $resfile 0 $check $cell "pin_access did not run (openroad exit [expr {$rc ? [lindex $::errorCode end] : 0}]) $secs"
+        }
+        if {$ok} {
+            if {$setting eq "alone"} {
+                set detail "every pin reached in N FN FS S"
+            } else {
+                set detail "every pin of $ninst instances reached ($npins pins): abutting itself and [join [lmap k [opt kit] {regsub {^sky130_fd_sc_hd__} $k {}}] {, }], plain and mirrored, both sides, N FN FS S"
+            }
+        } else {
+            # the cell under test's pins (by pin name), then the kit's (by
+            # instance); pinaccess.tcl names each instance's role
+            set role {}
+            foreach l $lines {
+                if {[regexp {^PAINST (\S+) \S+ \S+ (dut|nb)} $l -> i r]} {dict set role $i $r}
+            }
+            set own {}
+            set ownb {}
+            set kit {}
+            foreach m [concat $lost [dict keys $blocked]] {
+                lassign [split $m /] i p
+                if {[dict exists $role $i] && [dict get $role $i] eq "nb"} {
+                    lappend kit $m
+                } elseif {$m in $lost} {
+                    lappend own $p
+                } else {
+                    lappend ownb $p
+                }
+            }
+            set parts {}
+            if {[llength $own]} {lappend parts "no access point for [join [lsort -unique $own] {, }]"}
+            set ownb [lsort -unique $ownb]
+            if {[dict exists $blocked -/-]} {
+                lappend parts "a DRC violation on the access vias that names no pin: [dict get $blocked -/-]"
+                set ownb [lsearch -all -inline -not -exact $ownb -]
+            }
+            if {[llength $ownb]} {
+                foreach first [lsort [dict keys $blocked]] {
+                    set i [lindex [split $first /] 0]
+                    if {$i ne "-" && !([dict exists $role $i] && [dict get $role $i] eq "nb")} break
+                }
+                lappend parts "a neighbour blocks the access via of [join $ownb {, }] (first: $first [dict get $blocked $first])"
+            }
+            if {[llength $kit]} {lappend parts "kit instances: [join [lsort -unique $kit] {, }]"}
+            set detail [expr {[llength $parts] ? [join $parts {; }] : $why}]
+        }
+        verdict $resfile $ok $check $cell "$detail $secs"
     }
     same {
         # a committed view equals its regeneration byte for byte

@@ -2,9 +2,9 @@
 # Static, 12 devices: yb is pulled down by  A.(B+Y) + B.Y  (= maj(A,B,Y)) and
 # up by the same network of pfets on A', B', Y'; the inverter gives Y.
 # Measured alternatives (see README): a weak-keeper TH22 needs keeper L >= 2 um
-# to hold against the hvt pull-up at sf (10 sites); the static form takes 9.
+# to hold against the hvt pull-up at sf (10 sites); the static form takes 8.
 cell     sky130_eh_sc_hd__th22_1
-sites    9
+sites    8
 function threshold {A 1 B 1} 2
 pin A input
 pin B input
@@ -24,11 +24,8 @@ device  MPB2   sky130_fd_pr__pfet_01v8_hvt {yb  B  kp   VPB}  0.94
 device  MPY2   sky130_fd_pr__pfet_01v8_hvt {kp  Y  VPWR VPB}  0.94
 device  MPI    sky130_fd_pr__pfet_01v8_hvt {Y   yb VPWR VPB}  0.94
 
-# columns Y B A B Y yb;  n nodes: m VGND m yb k VGND Y;  p: mp VPWR mp yb kp VPWR Y
-row n {MNY1 MNB1 MNA MNB2 MNY2 MNI}
-row p {MPY1 MPB1 MPA MPB2 MPY2 MPI}
-# yb crosses the pad band in li1 between the A and B pads
-widen 2 0.34
-widen 3 0.34
-link  yb 3
-link  Y  6
+# columns yb Y B A Y B;  n nodes: Y VGND k yb m VGND m;  p: Y VPWR kp yb mp VPWR mp
+# (tools/explore.tcl with the v2 router: 8 sites)
+row n {MNI MNY2 MNB2 MNA MNY1 MNB1}
+row p {MPI MPY2 MPB2 MPA MPY1 MPB1}
+link  Y 0

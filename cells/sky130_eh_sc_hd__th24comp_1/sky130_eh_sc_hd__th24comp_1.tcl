@@ -24,6 +24,7 @@ device  MPB    sky130_fd_pr__pfet_01v8_hvt {t3  B  VPWR VPB}  0.94
 device  MPK    sky130_fd_pr__pfet_01v8_hvt {yb  Y  VPWR VPB}  0.94  4.0
 device  MPI    sky130_fd_pr__pfet_01v8_hvt {Y   yb VPWR VPB}  0.94
 
-row n {MNB MND MNC MNA MNK MNI}
-row p {MPB MPD MPC MPA MPK MPI}
-link  Y 6
+# (order from tools/explore.tcl with the v2 router)
+row n {MNI MNK MNA MNC MND MNB}
+row p {MPI MPK MPA MPC MPD MPB}
+link  Y 0

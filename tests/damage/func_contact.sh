@@ -1,6 +1,6 @@
 # damage: the output inverter's gate contact removed: the extracted walk (tt) must fail
 source $ROOT/tests/damage/common.inc
-edit 'set x [lindex [dict get $plan gx] end]
+edit 'set x [lindex [dict get $plan gx] [lsearch [dict get $plan gates] yb]]
       box values [um [expr {$x - 0.085}]] [um [expr {$fp::PADY - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$fp::PADY + 0.085}]]
       erase pc'
 extract rc $D/$C.rc.spice
