@@ -34,12 +34,14 @@ all: $(B)/$(LIB).lef $(B)/$(LIB).gds $(B)/$(LIB).v liberty
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
 
 # ---- per cell --------------------------------------------------------------
+# $(1) the cell, $(2) the folder of its source (cells, or tests/cases/static
+# for the generator's proof cells)
 # a cell that 'extends' another also depends on that cell's file
-BASEOF = $(foreach b,$(shell sed -n 's/^extends *//p' cells/$(1)/$(1).tcl),cells/$(b)/$(b).tcl)
+BASEOF = $(foreach b,$(shell sed -n 's/^extends *//p' $(2)/$(1)/$(1).tcl),$(2)/$(b)/$(b).tcl)
 define CELL_RULES
-$(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(call BASEOF,$(1)) $(GENSRC)
+$(B)/$(1)/$(1).gds: $(2)/$(1)/$(1).tcl $(call BASEOF,$(1),$(2)) $(GENSRC)
 	@mkdir -p $(B)/$(1)
-	@$(STAGE) "layout $(1)" $(B)/$(1)/gen.log env EH_CELLFILE=cells/$(1)/$(1).tcl EH_OUTDIR=$(B)/$(1) \
+	@$(STAGE) "layout $(1)" $(B)/$(1)/gen.log env EH_CELLFILE=$(2)/$(1)/$(1).tcl EH_OUTDIR=$(B)/$(1) \
 	    $(MAGIC) tcl/gen.tcl
 $(B)/$(1)/$(1).mag $(B)/$(1)/$(1).lef $(B)/$(1)/$(1).wires: $(B)/$(1)/$(1).gds ;
 
@@ -61,9 +63,9 @@ $(R)/$(1).drc-magic.res: $(B)/$(1)/$(1)_arr.gds verify/drc_magic.tcl verify/chec
 	@$(STAGE) "drc-magic $(1)" $(B)/$(1)/drc_magic.log tclsh verify/check.tcl drc-magic $$@ cell=$(1) dir=$(B)/$(1)
 $(R)/$(1).drc-klayout.res: $(B)/$(1)/$(1)_arr.gds verify/check.tcl
 	@$(STAGE) "drc-klayout $(1)" $(B)/$(1)/drc_klayout.log tclsh verify/check.tcl drc-klayout $$@ cell=$(1) dir=$(B)/$(1)
-$(R)/$(1).lvs.res: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl verify/check.tcl
+$(R)/$(1).lvs.res: $(B)/$(1)/$(1).lvs.spice $(2)/$(1)/$(1).cdl verify/check.tcl
 	@$(STAGE) "lvs $(1)" $(B)/$(1)/lvs.log tclsh verify/check.tcl lvs $$@ cell=$(1) layout=$(B)/$(1)/$(1).lvs.spice \
-	    cdl=cells/$(1)/$(1).cdl dir=$(B)/$(1)
+	    cdl=$(2)/$(1)/$(1).cdl dir=$(B)/$(1)
 $(R)/$(1).rowinv.res: $(B)/$(1)/$(1).gds verify/rowinv.py
 	@$(STAGE) "rowinv $(1)" $(B)/$(1)/rowinv.log tclsh verify/check.tcl rowinv $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds \
 	    lef=$(B)/$(1)/$(1).lef
@@ -71,11 +73,19 @@ $(R)/$(1).kitxor.res: $(B)/$(1)/$(1).gds verify/kitxor.py
 	@$(STAGE) "kitxor $(1)" $(B)/$(1)/kitxor.log tclsh verify/check.tcl kitxor $$@ cell=$(1) gds=$(B)/$(1)/$(1).gds
 $(R)/$(1).func-%.res: $(B)/$(1)/$(1).rc.spice char/bench.tcl tcl/ncl.tcl verify/check.tcl
 	@$(STAGE) "func-$$* $(1)" $(B)/$(1)/func_$$*.log tclsh verify/check.tcl func $$@ cell=$(1) corner=$$* \
-	    spec=cells/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).rc.spice dir=$(B)/$(1)
-$(R)/$(1).lef-same.res: $(B)/$(1)/$(1).lef cells/$(1)/$(1).lef verify/check.tcl
-	@tclsh verify/check.tcl same $$@ committed=cells/$(1)/$(1).lef built=$(B)/$(1)/$(1).lef > /dev/null
+	    spec=$(2)/$(1)/$(1).tcl netlist=$(B)/$(1)/$(1).rc.spice dir=$(B)/$(1)
+$(R)/$(1).lef-same.res: $(B)/$(1)/$(1).lef $(2)/$(1)/$(1).lef verify/check.tcl
+	@tclsh verify/check.tcl same $$@ committed=$(2)/$(1)/$(1).lef built=$(B)/$(1)/$(1).lef > /dev/null
 endef
-$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c),cells)))
+# the generator's proof cells (issue 12): static forms of TH33, TH44, TH23w2,
+# TH54w22 built, DRC and LVS checked, walked, and their pins reached, like a
+# library cell; they join the library in the static-gates issue
+PROOFDIR   := tests/cases/static
+PROOFCELLS := $(sort $(notdir $(wildcard $(PROOFDIR)/$(LIB)__*)))
+$(foreach c,$(PROOFCELLS),$(eval $(call CELL_RULES,$(c),$(PROOFDIR))))
+PROOFCHECKS := drc-magic drc-klayout lvs rowinv func-tt pinaccess-alone pinaccess-crowded
+
 
 # ---- MOS-NDR cells (issue 5) ------------------------------------------------
 # The load's DC sweep (the extracted cell, inputs high, yb forced): the check
@@ -334,7 +344,7 @@ $(R)/$(1).pinaccess-%.res: $(B)/$(1)/$(1).lef $(wildcard $(KITLEF)) verify/pinac
 	@$(STAGE) "pinaccess-$$* $(1)" $(B)/$(1)/pinaccess-$$*.log tclsh verify/check.tcl pinaccess $$@ cell=$(1) \
 	    setting=$$* lef=$(B)/$(1)/$(1).lef dir=$(B)/$(1)/pinaccess-$$* kitlef=$(KITLEF) kit="$(PINKITCELLS)"
 endef
-$(foreach c,$(CELLS),$(eval $(call PINACCESS_RULES,$(c))))
+$(foreach c,$(CELLS) $(PROOFCELLS),$(eval $(call PINACCESS_RULES,$(c))))
 define PINKIT_RULES
 $(R)/kit.$(1).pinaccess-%.res: $(wildcard $(KITLEF)) verify/pinaccess.tcl verify/check.tcl
 	@$(STAGE) "pinaccess-$$* kit $(1)" $(B)/kit/$(1)/pinaccess-$$*.log tclsh verify/check.tcl pinaccess $$@ \
@@ -362,7 +372,7 @@ CASERES   := $(foreach k,$(CASES),$(R)/case.$(k).res)
 DAMAGES   := $(sort $(basename $(notdir $(wildcard tests/damage/*.sh))))
 DAMAGERES := $(foreach k,$(DAMAGES),$(R)/damage.$(k).res)
 
-$(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*.tcl)
+$(R)/case.%.res: tests/cases/%.case tests/case.sh $(GENSRC) $(wildcard cells/*/*.tcl) $(wildcard tests/cases/*/*.tcl)
 	@$(STAGE) "case $*" $(B)/case_$*.log tests/case.sh $* $@
 $(R)/damage.%.res: tests/damage.sh all tests/damage/%.sh
 	@$(STAGE) "damage $*" $(B)/damage_$*.log tests/damage.sh $* $@
@@ -370,14 +380,16 @@ $(R)/damage.%.res: tests/damage.sh all tests/damage/%.sh
 $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 	@$(STAGE) "functions vs the gate table" $(B)/functions.log tclsh tests/functions.tcl $@ tests/cases/ncl_gates.txt $(filter cells/%,$^)
 
+PROOFRES  := $(foreach c,$(PROOFCELLS),$(foreach k,$(PROOFCHECKS),$(R)/$(c).$(k).res))
+PINRES    := $(PINACCESSKITRES) $(PINACCESSRES)
 LIBRES    := $(R)/functions.res $(R)/block-func.res $(R)/datasheets-same.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
-checks: $(CELLRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
+checks: $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 NPROC     := $(shell nproc)
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
-	 tclsh tests/summary.tcl $(R) $(CELLRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
+	 tclsh tests/summary.tcl $(R) $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
 
 report: 
 	@tclsh tools/report.tcl reports/cells.md $(R) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) > /dev/null

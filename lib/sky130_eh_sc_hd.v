@@ -32,8 +32,8 @@ module sky130_eh_sc_hd__th12_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.192, 0.256);
-        (B => Y) = (0.184, 0.236);
+        (A => Y) = (0.197, 0.258);
+        (B => Y) = (0.188, 0.238);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -68,8 +68,8 @@ module sky130_eh_sc_hd__th12_2 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.182, 0.286);
-        (B => Y) = (0.174, 0.265);
+        (A => Y) = (0.190, 0.299);
+        (B => Y) = (0.182, 0.280);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -105,9 +105,9 @@ module sky130_eh_sc_hd__th13_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.206, 0.372);
-        (B => Y) = (0.202, 0.353);
-        (C => Y) = (0.192, 0.312);
+        (A => Y) = (0.210, 0.369);
+        (B => Y) = (0.206, 0.350);
+        (C => Y) = (0.197, 0.313);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -142,8 +142,8 @@ module sky130_eh_sc_hd__th22_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.293, 0.307);
-        (B => Y) = (0.296, 0.324);
+        (A => Y) = (0.293, 0.314);
+        (B => Y) = (0.296, 0.334);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -178,8 +178,8 @@ module sky130_eh_sc_hd__th22_2 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.263, 0.316);
-        (B => Y) = (0.267, 0.334);
+        (A => Y) = (0.275, 0.345);
+        (B => Y) = (0.280, 0.366);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -214,8 +214,8 @@ module sky130_eh_sc_hd__th22ndr_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.690, 0.944);
-        (B => Y) = (0.689, 0.947);
+        (A => Y) = (0.670, 0.984);
+        (B => Y) = (0.669, 0.990);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -251,9 +251,9 @@ module sky130_eh_sc_hd__th23_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.671, 1.133);
-        (B => Y) = (0.646, 1.158);
-        (C => Y) = (0.602, 1.152);
+        (A => Y) = (0.686, 1.139);
+        (B => Y) = (0.659, 1.158);
+        (C => Y) = (0.618, 1.154);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -289,9 +289,9 @@ module sky130_eh_sc_hd__th23w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.497, 1.015);
-        (B => Y) = (0.575, 1.080);
-        (C => Y) = (0.585, 1.049);
+        (A => Y) = (0.517, 1.041);
+        (B => Y) = (0.594, 1.105);
+        (C => Y) = (0.604, 1.073);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -328,10 +328,10 @@ module sky130_eh_sc_hd__th24comp_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.672, 1.458);
-        (B => Y) = (0.691, 1.565);
-        (C => Y) = (0.670, 1.494);
-        (D => Y) = (0.682, 1.529);
+        (A => Y) = (0.693, 1.486);
+        (B => Y) = (0.716, 1.590);
+        (C => Y) = (0.691, 1.518);
+        (D => Y) = (0.703, 1.553);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -367,9 +367,9 @@ module sky130_eh_sc_hd__th33_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.607, 0.910);
-        (B => Y) = (0.604, 0.941);
-        (C => Y) = (0.603, 0.947);
+        (A => Y) = (0.624, 0.920);
+        (B => Y) = (0.620, 0.948);
+        (C => Y) = (0.619, 0.952);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -405,9 +405,9 @@ module sky130_eh_sc_hd__th33w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.555, 0.955);
-        (B => Y) = (0.553, 0.977);
-        (C => Y) = (0.562, 0.992);
+        (A => Y) = (0.574, 0.988);
+        (B => Y) = (0.570, 1.008);
+        (C => Y) = (0.579, 1.024);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -444,10 +444,10 @@ module sky130_eh_sc_hd__th34w2_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.691, 1.489);
-        (B => Y) = (0.688, 1.557);
-        (C => Y) = (0.695, 1.569);
-        (D => Y) = (0.692, 1.573);
+        (A => Y) = (0.720, 1.519);
+        (B => Y) = (0.719, 1.589);
+        (C => Y) = (0.720, 1.582);
+        (D => Y) = (0.720, 1.594);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -484,10 +484,10 @@ module sky130_eh_sc_hd__th44_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.791, 1.284);
-        (B => Y) = (0.792, 1.338);
-        (C => Y) = (0.793, 1.357);
-        (D => Y) = (0.797, 1.369);
+        (A => Y) = (0.833, 1.364);
+        (B => Y) = (0.834, 1.414);
+        (C => Y) = (0.834, 1.432);
+        (D => Y) = (0.839, 1.447);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -524,10 +524,10 @@ module sky130_eh_sc_hd__th44ndr_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.605, 0.853);
-        (B => Y) = (0.603, 0.840);
-        (C => Y) = (0.603, 0.839);
-        (D => Y) = (0.606, 0.854);
+        (A => Y) = (0.594, 1.103);
+        (B => Y) = (0.590, 1.079);
+        (C => Y) = (0.589, 1.078);
+        (D => Y) = (0.594, 1.109);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -564,10 +564,10 @@ module sky130_eh_sc_hd__th54w22_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.733, 1.353);
-        (B => Y) = (0.729, 1.391);
-        (C => Y) = (0.733, 1.422);
-        (D => Y) = (0.746, 1.436);
+        (A => Y) = (0.769, 1.446);
+        (B => Y) = (0.766, 1.484);
+        (C => Y) = (0.771, 1.520);
+        (D => Y) = (0.782, 1.527);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -604,10 +604,10 @@ module sky130_eh_sc_hd__thand0_1 (
     // tables' 4th slew and 4th load
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => Y) = (0.651, 1.543);
-        (B => Y) = (0.650, 1.558);
-        (C => Y) = (0.702, 1.551);
-        (D => Y) = (0.678, 1.441);
+        (A => Y) = (0.697, 1.664);
+        (B => Y) = (0.698, 1.688);
+        (C => Y) = (0.753, 1.678);
+        (D => Y) = (0.728, 1.575);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -35,7 +35,6 @@ namespace eval route {
     variable OPEN  0.65      ;# the box's open side
     variable VIA   0.16      ;# half side of the landing itself
     variable COST  [dict create li 1.0 m1 2.5 via 0.4]
-    variable OFFTRACK 0.3   ;# a landing off the li1 tracks (a pad's centre)
     variable LANDY {0.59 2.20}  ;# met1 levels of the strips' landings
     variable LANDCOST 3.0
     variable MAXIT 40       ;# negotiation iterations at most
@@ -168,14 +167,8 @@ proc route::grid {plan} {
     set xs [dict get $plan gx]
     foreach r {n p} {foreach n [dict get $plan rows $r nodes] {lappend xs [lindex $n 0]}}
     foreach {side v} [dict get $plan links] {lappend xs [lindex $v 1]}
-    # li1 tracks where they stand clear of the columns (a track a hair off a
-    # column only makes jogs)
-    set cols $xs
-    for {set t 0.23} {$t < $W} {set t [expr {$t + 0.46}]} {
-        set clear 1
-        foreach c $cols {if {abs($c - $t) > 1e-6 && abs($c - $t) < 0.1} {set clear 0; break}}
-        if {$clear} {lappend xs [fp::r5 $t]}
-    }
+    # li1 tracks: the landings stand on them
+    for {set t 0.23} {$t < $W} {set t [expr {$t + 0.46}]} {lappend xs [fp::r5 $t]}
     set X [lsort -real -unique [lmap x $xs {fp::fmt $x}]]
     set E {}
     array unset ADJ
@@ -216,13 +209,14 @@ proc route::grid {plan} {
     }
 }
 # landings: an edge from each li1 track crossing at a y of ACCY to the sink
+# (pins cover a track crossing, a row invariant: verify/rowinv.py)
 # ACC (a pin's search ends there); its shape is the met1-free box
 proc route::landingedges {W} {
     variable X; variable YLI; variable ACCY; variable WIN; variable VIA; variable LANDE; variable OPEN
     array unset LANDE
     for {set i 0} {$i < [llength $X]} {incr i} {
         set x [lindex $X $i]
-        if {$x - $VIA < -1e-9 || $x + $VIA > $W + 1e-9} continue
+        if {![fp::ontrack $x] || $x - $VIA < -1e-9 || $x + $VIA > $W + 1e-9} continue
         foreach y $ACCY {
             set j [lsearch -real $YLI $y]
             # the box is open on one side further (OPEN): the detailed router
@@ -234,8 +228,7 @@ proc route::landingedges {W} {
                 set x2 [expr {$x + ($side eq "r" ? $OPEN : $WIN)}]
                 if {($side eq "l" && $x1 < -1e-9) || ($side eq "r" && $x2 > $W + 1e-9)} continue
                 set LANDE([llength $route::E]) [list $x $y]
-                route::edge li,$i,$j ACC [list [list win [list $x1 [expr {$y - $WIN}] $x2 [expr {$y + $WIN}]]]] \
-                    [expr {[fp::ontrack $x] ? 0.0 : $route::OFFTRACK}]
+                route::edge li,$i,$j ACC [list [list win [list $x1 [expr {$y - $WIN}] $x2 [expr {$y + $WIN}]]]] 0.0
             }
         }
     }

@@ -4,6 +4,7 @@
 # in the output folder. tests/cases/NAME.case gives the base cell, one sed
 # edit that breaks it, and the words the error must contain. The edit must
 # change the file (an edit that matches nothing would test the good cell).
+# A case may instead name a whole cell file written for it (cellfile:).
 set -u
 name=$1; res=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -11,12 +12,21 @@ case=$root/tests/cases/$name.case
 cell=$(sed -n 's/^base: //p' "$case")
 expect=$(sed -n 's/^expect: //p' "$case")
 edit=$(sed -n 's/^edit: //p' "$case")
+# or a whole cell file written for the case (cellfile: PATH from the root)
+cellfile=$(sed -n 's/^cellfile: //p' "$case")
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
-mkdir -p "$tmp/$cell" "$tmp/out"
-sed -e "$edit" "$root/cells/$cell/$cell.tcl" > "$tmp/$cell/$cell.tcl"
-if cmp -s "$root/cells/$cell/$cell.tcl" "$tmp/$cell/$cell.tcl"; then
-  echo "FAIL case $name the edit changed nothing" > "$res"; cat "$res"; exit 1
+mkdir -p "$tmp/out"
+if [ -n "$cellfile" ]; then
+  cell=$(basename "$cellfile" .tcl)
+  mkdir -p "$tmp/$cell"
+  cp "$root/$cellfile" "$tmp/$cell/$cell.tcl" || { echo "FAIL case $name no file $cellfile" > "$res"; cat "$res"; exit 1; }
+else
+  mkdir -p "$tmp/$cell"
+  sed -e "$edit" "$root/cells/$cell/$cell.tcl" > "$tmp/$cell/$cell.tcl"
+  if cmp -s "$root/cells/$cell/$cell.tcl" "$tmp/$cell/$cell.tcl"; then
+    echo "FAIL case $name the edit changed nothing" > "$res"; cat "$res"; exit 1
+  fi
 fi
 log=$tmp/log
 EH_CELLFILE=$tmp/$cell/$cell.tcl EH_OUTDIR=$tmp/out \

@@ -58,6 +58,10 @@ switch $check {
         set counts {}
         set detail {}
         foreach b {taps arr} {
+            # Magic would make an empty cell of a missing file and find no error
+            if {![file exists $dir/${top}_$b.mag] || [file size $dir/${top}_$b.mag] == 0} {
+                verdict $resfile 0 $check $top "no bench $dir/${top}_$b.mag"
+            }
             set out [magic $here/drc_magic.tcl EH_MAG $dir/${top}_$b.mag EH_TOP ${top}_$b]
             if {![regexp -line "^DRC ${top}_$b (\\d+)" $out -> n]} {
                 verdict $resfile 0 $check $top "magic did not report on ${top}_$b"

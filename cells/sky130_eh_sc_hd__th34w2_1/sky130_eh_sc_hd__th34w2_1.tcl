@@ -5,7 +5,7 @@
 # (L 4 um) holds yb; an inverter drives Y. The p halves of the doubled B, C
 # and D gate columns are dummy pfets on VPWR (source = drain).
 cell     sky130_eh_sc_hd__th34w2_1
-sites    20
+sites    19
 function threshold {A 2 B 1 C 1 D 1} 3
 pin A input
 pin B input
@@ -38,8 +38,8 @@ device  MPI    sky130_fd_pr__pfet_01v8_hvt {Y   yb VPWR VPB}  0.94
 # bridge). columns yb Y(keeper) A B C D D C B
 # n nodes: Y VGND yb m VGND m VGND x2 x1 yb
 # p nodes: Y VPWR yb t1 t2 t3 VPWR VPWR VPWR VPWR
-# (order from tools/explore.tcl with the v2 router: 20 sites, one more than
-# the lane router's 19, which left no via landing for B)
+# (order from tools/explore.tcl with the v2 router; 19 sites as with the
+# lane router, whose order left no via landing for B)
 row n {MNI MNK MNA MNB1 MNC1 MND1 MND2 MNC2 MNB2}
 row p {MPI MPK MPA MPB MPC MPD MPDX MPCX MPBX}
 link  Y 0

@@ -10,8 +10,23 @@ Every cell is one Tcl file of devices, sizes, nets and their placement in the
 two diffusion rows (`cells/<cell>/<cell>.tcl`) and a hand-written CDL
 (`cells/<cell>/<cell>.cdl`, the LVS reference). The layout is generated from
 the Tcl file only, by one set of Tcl procedures that call Magic's sky130
-device generators (`tcl/gen.tcl`); the met1 wiring is derived from the nets by
-a deterministic lane router (`tcl/route.tcl`). Nothing is hand-drawn.
+device generators (`tcl/gen.tcl`, a list of named steps: devices, contacts,
+poly, wiring, frame, labels); the wiring is derived from the nets by a
+deterministic router (`tcl/route.tcl`). Nothing is hand-drawn.
+
+**Generator v2** (issue 12). A row may be several diffusion chains (`|` in a
+row of the cell file puts a break there) and its devices may have different
+W. Contacts are drawn per node: n contacts in the middle of the narrower
+neighbour, p contacts in one row near the top, so the lower p row is free
+for an li1 track. The router is a two-layer grid maze router (li1 and met1,
+mcon vias) with negotiated congestion (every net rerouted each iteration,
+conflicts grow dearer; at most 40 iterations, a count): li1 costs 1 per um,
+met1 2.5, so nets go in li1 wherever li1 can carry them. Every signal pin is
+wired, in li1, to a via landing (an L1M1 with the M1M2 via stacked on it)
+whose box, +-0.30 um and 0.65 um on one side, holds no met1 of the cell: the
+block's router reaches every pin in every row orientation (`pinaccess-*`
+below). Routing takes 0.2-2.5 s per cell (`tries`/`routetime` in
+`build/<cell>/<cell>.wires`, the wiring as data).
 
 Cells (see `reports/cells.md` for size, kit comparison and check status):
 th12_1, th12_2, th13_1, th22_1, th22_2 (static); th23_1, th23w2_1,
@@ -52,14 +67,14 @@ copy them over with `make views` (LEF, Verilog), `make libviews` (Liberty),
 | folder | concern |
 |---|---|
 | `cells/<cell>/` | the cell's Tcl source, CDL, committed LEF, datasheet stub (README.md) |
-| `tcl/` | cell-file reader (`cellspec.tcl`), row template (`floorplan.tcl`), met1 router (`route.tcl`), Magic generator (`gen.tcl`), NCL behaviour (`ncl.tcl`), Verilog models (`verilog.tcl`), LEF merge |
+| `tcl/` | cell-file reader (`cellspec.tcl`), row template (`floorplan.tcl`), li1/met1 router (`route.tcl`), Magic generator (`gen.tcl`), NCL behaviour (`ncl.tcl`), Verilog models (`verilog.tcl`), LEF merge |
 | `verify/` | DRC benches and checks (Magic, KLayout deck), extraction, LVS, row invariants, kit XOR, the check driver `check.tcl` |
 | `char/` | the one ngspice bench harness (`bench.tcl`), the one-session proof (`proof.tcl`), Liberty (`liberty.tcl`), the kit comparison (`compare.tcl`, composites in `kitcomp.tcl`); method and convergence in `char/README.md` |
 | `tools/` | stage timer, `explore.tcl` (proposes routable row orders for a cell's devices), `report.tcl`, `datasheet.tcl` |
 | `docs/` | circuit styles and their measurements; `datasheets/`: one generated page per cell |
 | `reports/` | `cells.md`: one table of every cell (`make report` after `make test`); `kit_compare.md`: ours against the kit composites |
 | `block/` | the routed block `ncl_add4` (issue 6): structural netlist of every cell, its four-phase testbench, the ORFS config, sign-off scripts; status in `block/README.md` |
-| `tests/` | bad-input cases (`cases/`), damage tests (`damage/`), the summary |
+| `tests/` | bad-input cases (`cases/`), the generator's proof cells (`cases/static/`: static TH33, TH44, TH23w2, TH54w22), damage tests (`damage/`), the summary |
 | `lib/` | merged views (committed: LEF, Verilog, Liberty tt and ss) |
 | `build/` | everything generated (never committed) |
 
@@ -78,6 +93,22 @@ copy them over with `make views` (LEF, Verilog), `make libviews` (Liberty),
   every input subset, DATA→NULL→DATA in two orders, checked against the NCL
   model at tt (25 C, 1.80 V) and ss (100 C, 1.60 V).
 - `lef-same`: committed LEF equals the regenerated one.
+- `pinaccess-alone`, `pinaccess-crowded`: OpenROAD's detailed router
+  (`pin_access` on the sky130hd tracks, `verify/pinaccess.tcl`) finds an
+  access point on every signal pin (a) of the cell alone in N, FN, FS and S;
+  (b) of every instance in four rows (N, FS, N, FS) where the cell abuts
+  copies of itself and kit inv_1, nand2_1, a21oi_1, dfxtp_1 on both sides,
+  plain and mirrored, every pin on a net of its own; in (b) the via each
+  access point implies is also built and checked with the router's DRC
+  against the neighbours. The kit cells named pass the same two checks (the
+  reference line, `kit.*.pinaccess-*`). Damage cases: a met1 obstruction
+  over an input's landing fails both; met1 on the cell's edge fails crowded.
+
+The generator's proof cells (`tests/cases/static/`, issue 12): Smith's static
+forms, with mixed widths and diffusion breaks, each built and checked like a
+library cell (`drc-magic`, `drc-klayout`, `lvs`, `rowinv`, `func-tt`,
+`pinaccess-alone`, `pinaccess-crowded`). They join the library in the
+static-gates issue.
 
 Library-wide: the set function of every gate derived from its weights and
 threshold against the published table (`tests/cases/ncl_gates.txt`); the
@@ -105,12 +136,9 @@ The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit
 adder using every cell) in iverilog with our models, all 512 (a, b, cin)
 through the four-phase handshake (`tb: PASS 512 vectors`).
 
-Not in `make test`, because it does not pass yet: `make pinaccess` asks
-OpenROAD's detailed router (`pin_access`) for an access point on every pin
-of every cell, in all four row orientations. Kit cells pass. Of ours, 2 of
-16 pass; the other 14 have an input pin no via can reach. So `make block`
-(ORFS place and route of the adder) stops at global route with DRT-0073.
-`block/README.md` has the cause and the work towards the fix.
+`make pinaccess` runs the pin-access checks alone. `make block` (ORFS place
+and route of the adder) is not in `make test` yet: it is the next issue
+(UNMET.md); `block/README.md` has its status.
 
 Each check is shown to fail on a damaged copy (`tests/damage/`), including
 the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and

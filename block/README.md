@@ -5,11 +5,10 @@ the four-phase acknowledge handshake and completion detection, written as a
 structural netlist of the library's cells (`ncl_add4.v`, 85 of ours, 5 kit
 cells). It is the proof that the library routes in a real block.
 
-**Status: blocked by the cells' pin access.** The netlist simulates correctly
-(below). Place-and-route with OpenROAD-flow-scripts runs through floorplan,
-placement and CTS, then stops at the detailed router's pin access with
-`[ERROR DRT-0073] No access point for <inst>/A`. The cause is inside the
-cells: see "Pin access" below.
+**Status:** the netlist simulates correctly (below). Place-and-route with
+OpenROAD-flow-scripts ran through floorplan, placement and CTS and then
+stopped at the detailed router's pin access (session 4); generator v2 fixed
+the cells' pin access (below), and routing the block is issue 13.
 
 ## Ports and handshake
 Every signal is a dual-rail pair `<x>1` / `<x>0` (both low = NULL).
@@ -69,28 +68,19 @@ inv_1, 2 nor2_1, 1 buf_2; plus 30 tap cells from the flow). Then `5_1_grt`
 stops at the detailed router's pin access: DRT-0073 on 24 instance pins of
 14 of our cell types.
 
-## Pin access (the blocker)
-`make pinaccess` places each cell alone in the four row orientations on the
-platform's tracks and runs OpenROAD's `pin_access` (`verify/pinaccess.tcl`).
-Kit cells (nand2_1, a21oi_1, dfxtp_1) pass. Of ours, only th13_1 and
-th22ndr_1 pass; the other 14 have an input with no access point.
+## Pin access (fixed by generator v2, issue 12)
+Session 4 found the block stopped at the detailed router's pin access:
+every input was its gate pad's li1 in the pad band, and the cell's met1
+lanes, the n-to-p verticals and neighbouring mcons left no via landing.
+Generator v2 wires each net in li1 first and met1 only where li1 cannot,
+and keeps one via landing per pin with a met1-free box around it
+(`tcl/route.tcl`). `make test` now checks every cell's pins with OpenROAD's
+`pin_access` alone (N, FN, FS, S) and crowded (abutting itself and kit
+cells, both sides, plain and mirrored, both row flips): all 16 cells pass
+both, as do the kit cells inv_1, nand2_1, a21oi_1, dfxtp_1.
 
-The cause: an input pin is its gate pad's li1 in the pad band (y 0.995-1.325).
-A via there needs a met1 landing clear of the cell's met1 by 0.14 um. But
-the cell's met1 lanes w (0.915) and b (1.24) cross that band, as do the
-verticals that join n and p nodes between two pads 0.48 um apart, and the
-neighbouring pads' mcons. The router sees all of the cell's met1 as an
-obstruction, because the pins are li1 only.
-
-Work on the fix is in `pin-access-wip.patch` (`git apply` it to the tcl/
-folder; also on branch `wip/pin-access`):
-- the router keeps one via landing at every pin clear of met1;
-- a two-trunk route lets a net cross the band at one of its own columns.
-With it, 7 of 16 cells generate and pass `pinaccess` (th12_1, th13_1,
-th22ndr_1, th23w2_1, th33_1, th44_1, th44ndr_1). The other 9 (th12_2, th22_1,
-th22_2, th23_1, th24comp_1, th33w2_1, th34w2_1, th54w22_1, thand0_1) find no
-wiring. They need new row orders, or inputs that do not share their columns
-with met1, before the block can route.
+Routing the block, signing it off and putting it in `make test` is the next
+issue (13); its status is in `UNMET.md`.
 
 ## Sign-off scripts (`signoff/`)
 These are ready for the routed GDS, but so far exercised only by hand, on

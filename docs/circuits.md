@@ -67,16 +67,21 @@ Two placement facts found on the way:
   from the edge (no existing cell moved: every committed LEF regenerated
   byte-equal).
 
-## Why not static everywhere
-The static forms of TH33 (16 devices) and TH23w2 (14) found no routable
-placement in the row template: `tools/explore.tcl` enumerates the n-row
-diffusion chains, the p-row chains with the same gate sequence, output links
-and li1 crossings, and the met1 router (`tcl/route.tcl`, five lanes) fails on
-every one (TH33: 48 chains, 52 placements; TH23w2: 32 chains, 8 placements).
-The template's limit is the generator's contact on every diffusion node: the
-li1 strips over the contacts leave no li1 routing in the rows, so every net
-that is not a shared diffusion node needs met1, and one pad band and five met1
-lanes do not carry the four or five long nets of those networks.
+## Why not static everywhere (yet)
+With generator v1 the static forms of TH33 (16 devices) and TH23w2 (14) found
+no routable placement in the row template: `tools/explore.tcl` enumerated
+the n-row diffusion chains, the p-row chains with the same gate sequence,
+output links and li1 crossings, and the v1 met1 router (five lanes) failed
+on every one (TH33: 48 chains, 52 placements; TH23w2: 32 chains, 8
+placements). The limit was the template: li1 strips over every contact, one
+diffusion chain per row, one W per row and five met1 lanes.
+
+Generator v2 (issue 12) lifts those limits: contacts drawn per node (p
+contacts high, an li1 track under them), diffusion breaks, mixed widths and a
+two-layer maze router. The static forms are now proof cells in
+`tests/cases/static/`: TH33 with its hold networks at W 0.42 builds in 12
+sites (the semi-static th33_1 takes 13), DRC- and LVS-clean with pin access
+(`make test`). They replace the semi-static cells in the static-gates issue.
 
 ## The cost of the keeper
 Long keepers make wide cells (TH33 13 sites, TH44 16) and slow resets at ss

@@ -16,8 +16,8 @@ rate, with the same input ramps (slew 0.1225 ns) into an FO4-like load (4 × kit
 
 | circuit | area um² | transistors | delay ↑ ps | delay ↓ ps | static µW | 1 MHz µW | 3 MHz µW | 10 MHz µW | 30 MHz µW | 100 MHz µW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_eh_sc_hd__th22ndr_1 | 23.77 | 12 | 1210 | 1090 | 20.7 | 18.093 | 18.347 | 19.235 | 21.776 | 30.666 |
-| sky130_eh_sc_hd__th22_1 | 11.26 | 12 | 424 | 455 | 2.11e-05 | 0.082 | 0.245 | 0.814 | 2.435 | 8.094 |
+| sky130_eh_sc_hd__th22ndr_1 | 23.77 | 12 | 1178 | 1103 | 20.6 | 17.994 | 18.245 | 19.122 | 21.630 | 30.406 |
+| sky130_eh_sc_hd__th22_1 | 10.01 | 12 | 417 | 457 | 2e-05 | 0.078 | 0.232 | 0.773 | 2.314 | 7.694 |
 | kit: maj3_1, Y fed back | 10.01 | – | 406 | 719 | 2.3e-05 | 0.071 | 0.211 | 0.703 | 2.105 | 7.000 |
 
 Crossover against sky130_eh_sc_hd__th22_1: none within 100 MHz.
@@ -28,9 +28,9 @@ Crossover against the kit composite: none within 100 MHz.
 
 | circuit | area um² | transistors | delay ↑ ps | delay ↓ ps | static µW | 1 MHz µW | 3 MHz µW | 10 MHz µW | 30 MHz µW | 100 MHz µW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_eh_sc_hd__th22ndr_1 | 23.77 | 12 | 685 | 985 | 41.5 | 36.585 | 36.940 | 38.181 | 41.734 | 54.160 |
-| sky130_eh_sc_hd__th22_1 | 11.26 | 12 | 295 | 309 | 1.71e-05 | 0.104 | 0.310 | 1.032 | 3.093 | 10.286 |
-| kit: maj3_1, Y fed back | 10.01 | – | 268 | 443 | 2.24e-05 | 0.090 | 0.270 | 0.899 | 2.692 | 8.957 |
+| sky130_eh_sc_hd__th22ndr_1 | 23.77 | 12 | 665 | 1026 | 41.1 | 36.292 | 36.646 | 37.886 | 41.428 | 53.829 |
+| sky130_eh_sc_hd__th22_1 | 10.01 | 12 | 295 | 316 | 1.71e-05 | 0.099 | 0.295 | 0.983 | 2.943 | 9.792 |
+| kit: maj3_1, Y fed back | 10.01 | – | 268 | 443 | 2.24e-05 | 0.090 | 0.270 | 0.899 | 2.692 | 8.958 |
 
 Crossover against sky130_eh_sc_hd__th22_1: none within 100 MHz.
 
@@ -40,9 +40,9 @@ Crossover against the kit composite: none within 100 MHz.
 
 | circuit | area um² | transistors | delay ↑ ps | delay ↓ ps | static µW | 1 MHz µW | 3 MHz µW | 10 MHz µW | 30 MHz µW |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_eh_sc_hd__th44ndr_1 | 25.02 | 16 | 1103 | 770 | 40.8 | 34.471 | 34.779 | 35.855 | 38.935 |
-| sky130_eh_sc_hd__th44_1 | 20.02 | 12 | 1192 | 1811 | 1.83e-05 | 0.197 | 0.591 | 1.971 | 5.913 |
-| kit: and4 + or4 + a21o | 23.77 | – | 572 | 1380 | 5.55e-05 | 0.138 | 0.413 | 1.374 | 4.113 |
+| sky130_eh_sc_hd__th44ndr_1 | 25.02 | 16 | 1082 | 855 | 40.2 | 33.798 | 34.119 | 35.243 | 38.453 |
+| sky130_eh_sc_hd__th44_1 | 20.02 | 12 | 1245 | 1916 | 1.83e-05 | 0.201 | 0.603 | 2.011 | 6.032 |
+| kit: and4 + or4 + a21o | 23.77 | – | 572 | 1380 | 5.55e-05 | 0.138 | 0.413 | 1.374 | 4.114 |
 
 Crossover against sky130_eh_sc_hd__th44_1: none within 30 MHz.
 
@@ -52,9 +52,9 @@ Crossover against the kit composite: none within 30 MHz.
 
 | circuit | area um² | transistors | delay ↑ ps | delay ↓ ps | static µW | 1 MHz µW | 3 MHz µW | 10 MHz µW | 30 MHz µW | 100 MHz µW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_eh_sc_hd__th44ndr_1 | 25.02 | 16 | 602 | 889 | 78.7 | 66.791 | 67.321 | 69.173 | 74.466 | 92.988 |
-| sky130_eh_sc_hd__th44_1 | 20.02 | 12 | 792 | 1297 | 1.56e-05 | 0.258 | 0.773 | 2.576 | 7.729 | 25.474 |
-| kit: and4 + or4 + a21o | 23.77 | – | 370 | 827 | 3.93e-05 | 0.175 | 0.525 | 1.746 | 5.229 | 17.385 |
+| sky130_eh_sc_hd__th44ndr_1 | 25.02 | 16 | 591 | 1159 | 77.1 | 65.106 | 65.729 | 67.908 | 74.131 | 95.911 |
+| sky130_eh_sc_hd__th44_1 | 20.02 | 12 | 833 | 1378 | 1.57e-05 | 0.263 | 0.789 | 2.629 | 7.887 | 25.870 |
+| kit: and4 + or4 + a21o | 23.77 | – | 370 | 827 | 3.93e-05 | 0.175 | 0.525 | 1.747 | 5.229 | 17.385 |
 
 Crossover against sky130_eh_sc_hd__th44_1: none within 100 MHz.
 

@@ -5,12 +5,13 @@ and hold functions coincide, so the gate has no state: an OR in NCL dress.
 
 **Circuit.** Static: NOR2 (A, B parallel nfets, series hvt pfets) into an
 inverter. 6 devices: nfet_01v8 W 0.52 L 0.15 ×3, pfet_01v8_hvt W 0.94 L 0.15 ×3
-(one W per row: a narrower gate's poly end would sit 0.02 um from a wider
-neighbour's diffusion).
+(the generator allows mixed widths in a row since generator v2; this cell
+does not need them).
 
 **Placement.** Gate columns B A yb; n nodes VGND yb VGND Y, p nodes yb mp VPWR Y.
-Y's n and p drains are joined in li1 outboard of the last gate; met1 wiring is
-derived by `tcl/route.tcl`.
+Y's n and p drains are joined in li1 outboard of the last gate; the wiring
+(li1 first, met1 where li1 cannot) is derived by `tcl/route.tcl`, which keeps
+a met1-free via landing on every pin.
 
 | | value |
 |---|---|

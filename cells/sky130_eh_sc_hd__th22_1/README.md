@@ -14,19 +14,19 @@ mid-rail at sf (yb 0.36 V at L 0.8, 1.24 V at L 2.0; at L 2.0 tt 1.41 V,
 ss 1.34 V, fs 1.50 V), which makes the cell 10 sites; its extracted layout
 with L 0.8 held Y = 1 with A = B = 0 in the walk. The static form has no fight.
 
-**Placement.** Gate columns Y B A B Y yb (`tools/explore.tcl`: 12 n-row chains,
-6 routable placements, none narrower than 9 sites); yb crosses the pad band in li1
-between the widened A and B columns; met1 derived by `tcl/route.tcl`.
+**Placement.** Gate columns yb Y B A Y B (`tools/explore.tcl` with the v2
+router: 12 n-row chains, 2 routable placements, both 8 sites); Y is linked
+outboard of the inverter; the wiring (li1 first, met1 where li1 cannot, a
+via landing kept clear on every pin) is derived by `tcl/route.tcl`.
 
 | | value |
 |---|---|
-| sites | 9 (4.14 × 2.72 = 11.26 um²) |
+| sites | 8 (3.68 × 2.72 = 10.01 um²; 9 with the lane router) |
 | transistors | 12 |
-| kit yardstick | maj3_1 with Y fed back: 8 sites, 10.01 um², 14 devices (+ a wire outside) — ours is 1.12× larger |
+| kit yardstick | maj3_1 with Y fed back: 8 sites, 10.01 um², 14 devices (+ a wire outside) — ours is the same area |
 
-Short of the aim by one site: without the li1 crossing of yb the router finds
-no wiring (`tests/cases/unroutable.case`), and the crossing costs two widened
-columns.
+The lane router of generator v1 needed 9 sites (yb crossed the band in li1
+between two widened columns); the v2 router wires the 8-site order.
 
 Status (from `make test`, see `reports/cells.md` for the current table):
 Magic drc(full) and the kit KLayout deck (feol, beol, offgrid) give 0 errors

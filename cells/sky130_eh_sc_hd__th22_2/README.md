@@ -5,14 +5,15 @@
 **Circuit.** The th22_1 network (10 devices) and two parallel output
 inverters: 14 devices, nfet_01v8 W 0.52 ×7, pfet_01v8_hvt W 0.94 ×7, L 0.15.
 
-**Placement.** Gate columns Y B A B Y yb yb; the yb pair shares one pad;
-Y is the node between them, crossing the band in li1 (columns 5, 6 widened).
+**Placement.** Gate columns yb yb Y B A Y B (th22_1's order with the second
+inverter in front); the yb pair shares one pad; Y is the node between them,
+crossing the band in li1 (columns 0, 1 widened).
 
 | | value |
 |---|---|
-| sites | 11 (5.06 × 2.72 = 13.76 um²) |
+| sites | 10 (4.60 × 2.72 = 12.51 um²; 11 with the lane router) |
 | transistors | 14 |
-| kit yardstick | maj3_2 with Y fed back: 9 sites, 11.26 um² — ours is 1.22× larger |
+| kit yardstick | maj3_2 with Y fed back: 9 sites, 11.26 um² — ours is 1.11× larger |
 
 Status (from `make test`, see `reports/cells.md` for the current table):
 Magic drc(full) and the kit KLayout deck (feol, beol, offgrid) give 0 errors

@@ -8,7 +8,8 @@ from 0 it holds until the set function is true.
 (pfet_01v8_hvt W 0.94 L 0.15) pulls it up at NULL; keeper inverter with gate Y,
 nfet W 0.52 and pfet W 0.94 both L 4 um; output inverter.
 
-**Size.** 16 sites (7.36 × 2.72 um). Placement and met1 wiring proposed by
-`tools/explore.tcl` (the narrowest routable order) and derived by `tcl/route.tcl`.
+**Size.** 16 sites (7.36 × 2.72 um). Placement proposed by `tools/explore.tcl` with
+the v2 router (the narrowest routable order; the lane router's order does not
+wire: `tests/cases/unroutable.case`); wiring derived by `tcl/route.tcl`.
 
 Status, area against the kit composite, and the proof: `reports/cells.md`.

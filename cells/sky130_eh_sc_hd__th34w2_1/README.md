@@ -11,8 +11,10 @@ NULL; the p halves of the second B, C and D gate columns are dummy pfets on
 VPWR; keeper inverter with gate Y, nfet W 0.52 and pfet W 0.94 both L 4 um;
 output inverter.
 
-**Size.** 19 sites (8.74 × 2.72 um). The set network is an Euler circuit
-through VGND; the n row opens it at yb so that B.C.D comes first and the two
-D columns meet (one poly bridge); met1 wiring derived by `tcl/route.tcl`.
+**Size.** 19 sites (8.74 × 2.72 um; the lane router's order left B no via
+landing). The set network is an Euler circuit through VGND; the n row
+opens it at yb so that B.C.D comes last and the two D columns meet (one poly
+bridge); order from `tools/explore.tcl` with the v2 router, wiring derived
+by `tcl/route.tcl`.
 
 Status, area against the kit composite, and the proof: `reports/cells.md`.

@@ -16,7 +16,7 @@ TH22: threshold 2 of 2 inputs with hysteresis (a Muller C-element).
 Static, 12 devices: yb is pulled down by  A.(B+Y) + B.Y  (= maj(A,B,Y)) and
 up by the same network of pfets on A', B', Y'; the inverter gives Y.
 Measured alternatives (see README): a weak-keeper TH22 needs keeper L >= 2 um
-to hold against the hvt pull-up at sf (10 sites); the static form takes 9.
+to hold against the hvt pull-up at sf (10 sites); the static form takes 8.
 ```
 
 **Devices.** 12 transistors: 6 × `sky130_fd_pr__nfet_01v8`, 6 × `sky130_fd_pr__pfet_01v8_hvt`. The hand-written CDL `cells/sky130_eh_sc_hd__th22_1/sky130_eh_sc_hd__th22_1.cdl` is the LVS reference; circuit styles in `docs/circuits.md`.
@@ -36,51 +36,51 @@ to hold against the hvt pull-up at sf (10 sites); the static form takes 9.
 | MPY1 | sky130_fd_pr__pfet_01v8_hvt | mp | Y | VPWR | 0.94 | 0.15 |
 | MPY2 | sky130_fd_pr__pfet_01v8_hvt | kp | Y | VPWR | 0.94 | 0.15 |
 
-**Size.** 9 sites × 2.72 um = 4.14 × 2.72 um = 11.26 um² (kit composite maj3_1, Y fed back: see `reports/kit_compare.md`).
+**Size.** 8 sites × 2.72 um = 3.68 × 2.72 um = 10.01 um² (kit composite maj3_1, Y fed back: see `reports/kit_compare.md`).
 
 ### tt 25 °C 1.80 V
 
 | pin | capacitance pF | rise pF | fall pF |
 |---|---|---|---|
-| A | 0.002370 | 0.002370 | 0.002368 |
-| B | 0.005087 | 0.005087 | 0.005073 |
+| A | 0.002295 | 0.002295 | 0.002295 |
+| B | 0.005155 | 0.005155 | 0.005124 |
 
 Arcs at input slew 0.122474 ns (each input decides Y from the state its arc starts in; energies are the Liberty's internal energy per transition):
 
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
-| A↑ → Y↑ | 0.001314 | 0.222971 | 0.118063 | 0.020876 |
-| A↑ → Y↑ | 0.023858 | 0.420044 | 0.387717 | 0.021201 |
-| A↓ → Y↓ | 0.001314 | 0.254054 | 0.094053 | 0.027239 |
-| A↓ → Y↓ | 0.023858 | 0.388040 | 0.225844 | 0.027629 |
-| B↑ → Y↑ | 0.001314 | 0.226534 | 0.117738 | 0.017053 |
-| B↑ → Y↑ | 0.023858 | 0.422989 | 0.387955 | 0.017213 |
-| B↓ → Y↓ | 0.001314 | 0.271647 | 0.091661 | 0.032784 |
-| B↓ → Y↓ | 0.023858 | 0.404690 | 0.224039 | 0.032852 |
+| A↑ → Y↑ | 0.001314 | 0.218485 | 0.113288 | 0.017308 |
+| A↑ → Y↑ | 0.023858 | 0.428400 | 0.406098 | 0.017516 |
+| A↓ → Y↓ | 0.001314 | 0.257901 | 0.091236 | 0.026784 |
+| A↓ → Y↓ | 0.023858 | 0.397749 | 0.227239 | 0.027041 |
+| B↑ → Y↑ | 0.001314 | 0.222346 | 0.113540 | 0.013469 |
+| B↑ → Y↑ | 0.023858 | 0.431917 | 0.406228 | 0.013617 |
+| B↓ → Y↓ | 0.001314 | 0.278223 | 0.089119 | 0.031908 |
+| B↓ → Y↓ | 0.023858 | 0.417720 | 0.226896 | 0.032035 |
 
-Leakage: 0.017075 nW mean over 6 held states (from 0.012548 to 0.020092 nW).
+Leakage: 0.017076 nW mean over 6 held states (from 0.012545 to 0.020089 nW).
 
 ### ss 100 °C 1.60 V
 
 | pin | capacitance pF | rise pF | fall pF |
 |---|---|---|---|
-| A | 0.002324 | 0.002324 | 0.002322 |
-| B | 0.004994 | 0.004994 | 0.004984 |
+| A | 0.002249 | 0.002249 | 0.002249 |
+| B | 0.005060 | 0.005060 | 0.005035 |
 
 Arcs at input slew 0.122474 ns (each input decides Y from the state its arc starts in; energies are the Liberty's internal energy per transition):
 
 | arc | load pF | delay ns | transition ns | internal energy pJ |
 |---|---|---|---|---|
-| A↑ → Y↑ | 0.001314 | 0.326897 | 0.165069 | 0.016782 |
-| A↑ → Y↑ | 0.023858 | 0.598371 | 0.527041 | 0.016971 |
-| A↓ → Y↓ | 0.001314 | 0.373272 | 0.141636 | 0.021688 |
-| A↓ → Y↓ | 0.023858 | 0.573783 | 0.340699 | 0.021994 |
-| B↑ → Y↑ | 0.001314 | 0.337604 | 0.164580 | 0.013898 |
-| B↑ → Y↑ | 0.023858 | 0.607843 | 0.527231 | 0.013925 |
-| B↓ → Y↓ | 0.001314 | 0.396777 | 0.137605 | 0.026045 |
-| B↓ → Y↓ | 0.023858 | 0.595943 | 0.339363 | 0.026108 |
+| A↑ → Y↑ | 0.001314 | 0.315179 | 0.156060 | 0.013922 |
+| A↑ → Y↑ | 0.023858 | 0.600591 | 0.542001 | 0.014033 |
+| A↓ → Y↓ | 0.001314 | 0.372579 | 0.134679 | 0.021265 |
+| A↓ → Y↓ | 0.023858 | 0.578979 | 0.336808 | 0.021470 |
+| B↑ → Y↑ | 0.001314 | 0.327583 | 0.156276 | 0.010996 |
+| B↑ → Y↑ | 0.023858 | 0.612666 | 0.542673 | 0.011049 |
+| B↓ → Y↓ | 0.001314 | 0.400691 | 0.131301 | 0.025285 |
+| B↓ → Y↓ | 0.023858 | 0.607035 | 0.337474 | 0.025413 |
 
-Leakage: 0.021096 nW mean over 6 held states (from 0.015067 to 0.027077 nW).
+Leakage: 0.019966 nW mean over 6 held states (from 0.014313 to 0.025624 nW).
 
 ### Layout
 
