@@ -1,27 +1,31 @@
 # route.tcl -- the wiring of a cell, derived from its nets (pure Tcl).
 #
-# A grid maze router on two layers, li1 and met1, with rip-up:
-#   grid    x: every gate, node and li1 track (0.23 + 0.46 i) of the cell;
-#           y: li1 levels in the n strips, the pad band, two tracks over the
-#           lower p row (the p contacts sit high, fp::PLICY) and the p
-#           strips; met1 levels the same plus lanes between them. mcon vias
-#           where an li1 and a met1 level meet.
-#   legal   every wire, via and landing is a rectangle checked against the
-#           shapes of other nets (li1 0.17, met1 0.14, mcon 0.19 apart),
-#           the cell's sides (li1 0.085, met1 0.14 inside) and the met1
-#           keep-outs; same-net pieces closer than the space are filled
-#           (no notch).
-#   cost    li1 1 per um, met1 2.5 per um, a via 0.4: li1 wherever it can
-#           carry a net, met1 only where it cannot.
-#   pins    every signal pin (inputs and Y) is wired, as part of its net, to
-#           a via landing at an li1 track crossing in the band (y 1.19 or
-#           1.53); a box of +-0.30 um around it (the largest L1M1 + M1M2
-#           landing, 0.32 x 0.32, with the 0.14 met1 space) is kept free of
-#           all met1 of the cell: a router outside reaches the pin there in
-#           every row orientation.
-#   order   nets are routed one by one (hardest first, pins before the
-#           rest); a net that finds no path goes first in the next
-#           attempt (rip-up of all). Limits are counts, not time.
+# A grid maze router on two layers, li1 and met1, with negotiated congestion:
+#   grid    x: every gate, node, link bar and li1 track (0.23 + 0.46 i) of
+#           the cell; y: li1 at the n contacts (0.59), the pad band (1.19),
+#           one track over the lower p row (1.66; the p contacts sit high,
+#           fp::PLICY) and the p contacts (2.20); met1 at the same levels
+#           plus 0.915. mcon vias where an li1 and a met1 level meet.
+#   legal   every wire, via and landing box is a rectangle; an edge may not
+#           come nearer another net's fixed shape than the space (li1 0.17,
+#           met1 0.14, mcon 0.19), nor leave the frame (li1 0.085, met1
+#           0.14 inside the sides); edges of two nets that come too near
+#           each other conflict (route::conflicts). Pieces of one net closer
+#           than the space are filled (no notch), or the edge is refused.
+#   cost    li1 1 per um, met1 2.5 per um (3x more along the contact
+#           levels, whose landings it would take), a via 0.4: li1 wherever
+#           it can carry a net, met1 only where it cannot.
+#   pins    every signal pin (inputs and Y) is first wired in li1 to a via
+#           landing at an li1 track crossing in the band (y 1.19); a box of
+#           +-0.30 um around it (the largest L1M1 + M1M2 landing, 0.32 x 0.32,
+#           with the 0.14 met1 space), open to 0.65 um on one side, then
+#           holds no met1 of the cell, its own net's neither: a router
+#           outside reaches the pin there in every row orientation.
+#   order   PathFinder: each iteration rips up and reroutes every net
+#           (hardest first, pins before the rest) at the cost of its edges
+#           plus the present use of conflicting edges by other nets; edges
+#           left in conflict grow dearer. At most MAXIT iterations: limits
+#           are counts, not time.
 # The result is deterministic: same cell file, same wiring.
 
 namespace eval route {
@@ -835,19 +839,7 @@ proc route::covered {rect rects} {
     return 1
 }
 
-# debugging aid: the shapes so far, the tree and the goals of a failed net
-proc route::dump {file net tree goals {why path}} {
-    variable S
-    set fh [open $file w]
-    puts $fh "W $net $why"
-    foreach l {li m1 mcon} {foreach s $S($l) {puts $fh "S $l [lindex $s 1] [lindex $s 0]"}}
-    variable keepout
-    foreach k $keepout {puts $fh "K [lindex $k 1] [lindex $k 0]"}
-    foreach v [dict keys $tree] {puts $fh "T $net [route::vxy $v]"}
-    foreach g $goals {foreach v [dict keys $g] {puts $fh "G $net [route::vxy $v] $v"}}
-    close $fh
-}
-
+# debugging aid (env EH_ROUTEDEBUG): the last routes of a failed cell
 proc route::dumproutes {file routes why} {
     variable S
     set fh [open $file w]
