@@ -14,7 +14,12 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+# Magic runs without address-space randomization: its extraction sums some
+# parasitic capacitances in an order that follows heap addresses, and with
+# ASLR one run in six of the kit's a22o_1 moved a capacitor's last digit
+# (0.05687f / 0.05688f), enough to change the kit comparison's last digit
+# (measured: 8 of 8 runs equal under setarch -R, in two environments)
+MAGIC      := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE      := tools/stage
 B          := build
 R          := $(B)/results

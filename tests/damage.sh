@@ -7,7 +7,8 @@ name=$1; res=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT=$root TMPD=$(mktemp -d)
 trap 'rm -rf "$TMPD"' EXIT
-export MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+# as the Makefile's: no address-space randomization (deterministic extraction)
+export MAGIC="setarch $(uname -m) -R magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 script=$root/tests/damage/$name.sh
 what=$(sed -n 's/^# damage: //p' "$script")
 bash "$script"
