@@ -25,8 +25,8 @@ met1 2.5, so nets go in li1 wherever li1 can carry them. Every signal pin is
 wired, in li1, to a via landing (an L1M1 with the M1M2 via stacked on it)
 whose box, +-0.30 um and 0.65 um on one side, holds no met1 of the cell: the
 block's router reaches every pin in every row orientation (`pinaccess-*`
-below). Routing takes 0.2-2.5 s per cell (`tries`/`routetime` in
-`build/<cell>/<cell>.wires`, the wiring as data).
+below). Routing takes 0.2-4 s per cell (`tries`/`routetime` in
+`build/<cell>/<cell>.wires`, the wiring as data; `reports/cells.md`).
 
 Cells (see `reports/cells.md` for size, kit comparison and check status):
 th12_1, th12_2, th13_1, th22_1, th22_2 (static); th23_1, th23w2_1,
@@ -121,16 +121,14 @@ two orders and lowered back, a 4 uA disturb pushing each gate's state node
 against its held value mid-step, compared step by step with the same walk of
 the Verilog models in iverilog.
 
-**Time.** With the block's simulation and its damage case (222 checks),
-`CI=true bash .ci/run` on a clean clone took 469 s on 8 cores (2026-12-16,
-222 passed, 0 failed); not re-timed on 2 cores. Earlier, on 2 cores,
-`make test` (220 checks, 16 cells) took 2890 s (48 min).
-That was a clean clone with `CI=true taskset -c 0,1 bash .ci/run`, on
-2026-12-16, while a Monte Carlo run kept the other six cores busy. Within
-it:
-- the Liberty of both corners: 752 s + 1004 s of job time, 15 min on the
-  2 cores;
-- the proof: 170 s of ngspice per corner.
+**Time.** On 2 cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean
+clone of ab49aab (2026-12-16, 273 checks) took 1753 s (29 min) for
+`make test`: 272 passed, 1 failed (`kit-compare-same`, a last digit moved by
+Magic's extraction under address-space randomization; fixed in the next
+commit by running Magic under `setarch -R`). A helper's search jobs ran on
+the other six cores meanwhile. The layouts take seconds (the router 0.2-4 s
+per cell, `reports/cells.md`); most of the time is the Liberty of both
+corners and the proof. On 8 cores the same run takes about 7 min.
 
 The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit
 adder using every cell) in iverilog with our models, all 512 (a, b, cin)
