@@ -128,7 +128,7 @@ Magic's extraction under address-space randomization; fixed in the next
 commit by running Magic under `setarch -R`). A helper's search jobs ran on
 the other six cores meanwhile. The layouts take seconds (the router 0.2-4 s
 per cell, `reports/cells.md`); most of the time is the Liberty of both
-corners and the proof. On 8 cores the same run takes about 7 min.
+corners and the proof.
 
 The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit
 adder using every cell) in iverilog with our models, all 512 (a, b, cin)
