@@ -47,6 +47,8 @@ proc cellspec::fail {msg {line ""}} {
         set line "?"
         if {[info exists cur(line)]} {set line $cur(line)}
     }
+    # a location (file:line, from a base file a cell extends) as it is
+    if {[string match *:* $line]} {error "$line: $msg" {} CELLSPEC}
     error "$cur(file):$line: $msg" {} CELLSPEC
 }
 
@@ -116,9 +118,9 @@ proc cellspec::cmd_extends {base} {
     cellspec::run $bf
     set cur(file) $here
     set cur(line) $line
-    # what the base gave may be given again by this cell
+    # what the base gave may be given again by this cell; the base's lines
+    # keep their file (locations are file:line)
     dict set spec inherited [list sites rown rowp links]
-    dict set spec lines {}
 }
 
 proc cellspec::cmd_cell {name} {
@@ -139,14 +141,14 @@ proc cellspec::cmd_sites {n} {
 proc cellspec::mark {key} {
     variable spec
     variable cur
-    if {[info exists cur(line)]} {dict set spec lines $key $cur(line)}
+    if {[info exists cur(line)]} {dict set spec lines $key "$cur(file):$cur(line)"}
 }
 # error for a problem found after reading: file and the line of KEY
 proc cellspec::failat {spec key msg} {
-    set line "?"
-    if {[dict exists $spec lines $key]} {set line [dict get $spec lines $key]}
-    if {[dict exists $spec devices $key line]} {set line [dict get $spec devices $key line]}
-    error "[dict get $spec file]:$line: $msg" {} CELLSPEC
+    set loc "[dict get $spec file]:?"
+    if {[dict exists $spec lines $key]} {set loc [dict get $spec lines $key]}
+    if {[dict exists $spec devices $key line]} {set loc [dict get $spec devices $key line]}
+    error "$loc: $msg" {} CELLSPEC
 }
 proc cellspec::cmd_pin {name dir} {
     variable spec
@@ -172,7 +174,7 @@ proc cellspec::cmd_device {name model terms w {l 0.15} {nf 1}} {
     set type [dict get $models $model]
     set want [expr {$type eq "n" ? "VNB" : "VPB"}]
     if {$b ne $want} {fail "device $name: body '$b' must be $want"}
-    dict set spec devices $name [dict create model $model type $type d $d g $g s $s b $b w $w l $l nf $nf line $cur(line)]
+    dict set spec devices $name [dict create model $model type $type d $d g $g s $s b $b w $w l $l nf $nf line "$cur(file):$cur(line)"]
     dict lappend spec order $name
 }
 proc cellspec::cmd_row {which devs} {

@@ -22,7 +22,8 @@ if [ -n "$cellfile" ]; then
   mkdir -p "$tmp/$cell"
   cp "$root/$cellfile" "$tmp/$cell/$cell.tcl" || { echo "FAIL case $name no file $cellfile" > "$res"; cat "$res"; exit 1; }
 else
-  mkdir -p "$tmp/$cell"
+  # the other cells beside it (a cell may extend one)
+  cp -r "$root/cells/." "$tmp/"
   sed -e "$edit" "$root/cells/$cell/$cell.tcl" > "$tmp/$cell/$cell.tcl"
   if cmp -s "$root/cells/$cell/$cell.tcl" "$tmp/$cell/$cell.tcl"; then
     echo "FAIL case $name the edit changed nothing" > "$res"; cat "$res"; exit 1
