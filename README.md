@@ -122,13 +122,14 @@ against its held value mid-step, compared step by step with the same walk of
 the Verilog models in iverilog.
 
 **Time.** On 2 cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean
-clone of ab49aab (2026-12-16, 273 checks) took 1753 s (29 min) for
-`make test`: 272 passed, 1 failed (`kit-compare-same`, a last digit moved by
-Magic's extraction under address-space randomization; fixed in the next
-commit by running Magic under `setarch -R`). A helper's search jobs ran on
-the other six cores meanwhile. The layouts take seconds (the router 0.2-4 s
-per cell, `reports/cells.md`); most of the time is the Liberty of both
-corners and the proof.
+clone of 7c6e593 (2026-12-16, 281 checks) took 1425 s (24 min) for
+`make test`: 281 passed, 0 failed, while a helper's search jobs ran on the
+other six cores. (A run of ab49aab took 1753 s and failed
+`kit-compare-same` once: Magic's extraction under address-space
+randomization moved a last digit; Magic now runs under `setarch -R`.) The
+layouts take seconds (the router 0.2-4 s per library cell,
+`reports/cells.md`); most of the time is the Liberty of both corners and
+the proof.
 
 The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit
 adder using every cell) in iverilog with our models, all 512 (a, b, cin)
