@@ -58,17 +58,7 @@ namespace eval gen {variable steps {devices contacts poly wiring frame labels}}
 proc gen::build {cellfile outdir} {
     variable steps
     set spec [cellspec::load $cellfile]
-    # the router tries a few column offsets (fp::offsets), first that wires
-    set err ""
-    set t [time {
-        foreach g0 [fp::offsets $spec] {
-            set plan [fp::plan $spec $g0]
-            if {![catch {route::route $spec $plan} rt opts]} {set err ""; break}
-            if {[dict get $opts -errorcode] ne "ROUTE"} {return -options $opts $rt}
-            set err $rt
-        }
-    }]
-    if {$err ne ""} {cellspec::failat $spec rown $err}
+    set t [time {lassign [route::place $spec] plan rt}]
     variable routetime [expr {[lindex $t 0] / 1e6}]
     set st [dict create spec $spec plan $plan route $rt name [dict get $spec name]]
     foreach step $steps {set st [gen::$step $st]}

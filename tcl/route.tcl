@@ -639,6 +639,20 @@ proc route::route {spec plan} {
     if {[info exists ::env(EH_ROUTEDEBUG)]} {route::dumproutes $::env(EH_ROUTEDEBUG) $routes $why}
     error "cell [dict get $spec name]: no wiring found for nets [join $order {, }] after $MAXIT iterations (last: $why): reorder the rows, widen a column or add a site" {} ROUTE
 }
+# The plan and the wiring of a cell: the column offsets worth trying
+# (fp::offsets), the first that wires. Returns {plan route}; the error of the
+# last offset (on the cell file's row line) when none wires.
+proc route::place {spec} {
+    set err ""
+    foreach g0 [fp::offsets $spec] {
+        set plan [fp::plan $spec $g0]
+        if {![catch {route::route $spec $plan} rt opts]} {return [list $plan $rt]}
+        if {[dict get $opts -errorcode] ne "ROUTE"} {return -options $opts $rt}
+        set err $rt
+    }
+    cellspec::failat $spec rown $err
+}
+
 proc route::harder {a b} {
     upvar 1 pins pins
     lassign $a na ga; lassign $b nb gb

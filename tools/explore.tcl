@@ -114,13 +114,14 @@ proc fit {spec} {
     for {set sites 3} {$sites <= 40} {incr sites} {
         dict set spec sites $sites
         if {[catch {fp::plan $spec} plan]} {
-            if {[string match "*too narrow*" $plan] || [string match "*no column offset*" $plan]} continue
+            if {[string match "*too narrow*" $plan]} continue
             return ""
         }
-        if {[catch {route::route $spec $plan}]} {
+        # the generator's own search (route::place: the offsets it tries)
+        if {[catch {route::place $spec}]} {
             # more room rarely helps the router: one more site at most
             dict set spec sites [incr sites]
-            if {[catch {fp::plan $spec} plan] || [catch {route::route $spec $plan}]} {return ""}
+            if {[catch {route::place $spec}]} {return ""}
         }
         return [list $sites $spec]
     }
