@@ -122,9 +122,9 @@ against its held value mid-step, compared step by step with the same walk of
 the Verilog models in iverilog.
 
 **Time.** On 2 cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean
-clone of 7c6e593 (2026-12-16, 281 checks) took 1425 s (24 min) for
-`make test`: 281 passed, 0 failed, while a helper's search jobs ran on the
-other six cores. (A run of ab49aab took 1753 s and failed
+clone of 396de0c (2026-12-16, 281 checks) took 1384 s (23 min) for
+`make test`: 281 passed, 0 failed (7c6e593: 1425 s), while a helper's
+search jobs ran on the other six cores. (A run of ab49aab took 1753 s and failed
 `kit-compare-same` once: Magic's extraction under address-space
 randomization moved a last digit; Magic now runs under `setarch -R`.) The
 layouts take seconds (the router 0.2-4 s per library cell,
