@@ -20,6 +20,8 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # (0.05687f / 0.05688f), enough to change the kit comparison's last digit
 # (measured: 8 of 8 runs equal under setarch -R, in two environments)
 MAGIC      := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(MAGICRC)
+# the damage tests (tests/damage.sh) run Magic the same way
+export MAGIC
 STAGE      := tools/stage
 B          := build
 R          := $(B)/results

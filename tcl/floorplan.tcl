@@ -259,10 +259,3 @@ proc fp::nodecontacts {plan r i} {
     }
     return [list [list [fmt [expr {$x - 0.085}]] [fmt $l1] [fmt [expr {$x + 0.085}]] [fmt $l2]] $ys $w $wmax]
 }
-
-# x of a route terminal: nK/pK node K (outboard link x when linked), gK gate K
-proc fp::termx {plan term} {
-    regexp {^([npg])([0-9]+)$} $term -> kind k
-    if {$kind eq "g"} {return [lindex [dict get $plan gx] $k]}
-    return [lindex [dict get $plan rows $kind nodes $k] 0]
-}

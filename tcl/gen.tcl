@@ -309,20 +309,10 @@ proc gen::lefli1 {file} {
     set moved {}
     set pin ""
     set layer ""
-    set seen 0
     foreach l $lines {
         if {[regexp {^  PIN (\S+)} $l -> pin]} {
-            set seen 0
         } elseif {[regexp {^  END (\S+)} $l -> p] && $p eq $pin} {
             set pin ""
-        } elseif {[regexp {^    (DIRECTION|USE) } $l]} {
-            set seen 1
-        } elseif {[regexp {^    PORT} $l] && $pin eq "VNB" && !$seen} {
-            # Magic writes the pwell pin without direction and use: a router
-            # takes it for a signal to reach (OpenROAD pin_access fails on
-            # it). Give it the kit's.
-            lappend out "    DIRECTION INOUT ;" "    USE GROUND ;"
-            set seen 1
         }
         if {[regexp {^\s+LAYER (\S+) ;} $l -> layer]} {
             if {$pin ni {"" VPWR VGND VPB VNB} && $layer ne "li1"} continue

@@ -95,6 +95,14 @@ proc route::reset {W} {
     variable cellW $W
     foreach l {li m1 mcon} {set S($l) {}}
 }
+# the store holding the fixed shapes alone (nfixed: how many per layer), no
+# keep-outs: where every iteration's notch checks start
+proc route::restore {fixed} {
+    variable S; variable cellW; variable nfixed
+    route::reset $cellW
+    foreach s $fixed {route::add {*}$s}
+    foreach l {li m1 mcon} {set nfixed($l) [llength $S($l)]}
+}
 proc route::add {layer rect net {term ""}} {
     variable S; variable IDX; variable BUCKET
     set i [llength $S($layer)]
@@ -254,11 +262,6 @@ proc route::edge {a b shapes cost} {
     lappend E [list $a $b $rs $cost]
     lappend ADJ($a) [list $b $e]
     lappend ADJ($b) [list $a $e]
-}
-proc route::vxy {v} {
-    variable X; variable YLI; variable YM1
-    lassign [split $v ,] L i j
-    return [list [lindex $X $i] [lindex [expr {$L eq "li" ? $YLI : $YM1}] $j]]
 }
 
 # li1 vertices inside any of the rects
@@ -559,9 +562,7 @@ proc route::route {spec plan} {
     set W [dict get $plan W]
     set fixed [route::fixed $spec $plan]
     route::reset $W
-    foreach s $fixed {route::add {*}$s}
-    variable nfixed
-    foreach l {li m1 mcon} {set nfixed($l) [llength $S($l)]}
+    route::restore $fixed
     route::grid $plan
     route::landingedges $W
     route::conflicts
@@ -745,10 +746,8 @@ proc route::ownadd {resv l r} {
 # the routes together: every net's notches filled (legal against all) and
 # every via 0.19 from every other. {ok fills} or {fail net why}
 proc route::validate {routes fixed} {
-    variable S; variable cellW; variable nfixed
-    route::reset $cellW
-    foreach s $fixed {route::add {*}$s}
-    foreach l {li m1 mcon} {set nfixed($l) [llength $S($l)]}
+    variable S
+    route::restore $fixed
     dict for {net r} $routes {
         foreach s [dict get $r shapes] {route::add {*}$s $net}
     }
@@ -760,7 +759,7 @@ proc route::validate {routes fixed} {
     set fills [dict create]
     dict for {net r} $routes {
         set f [route::fillnotches $net [dict get $r shapes]]
-        if {$f eq "fail"} {route::reset $cellW; foreach s $fixed {route::add {*}$s}; return [list fail $net "a notch fill would touch another net"]}
+        if {$f eq "fail"} {route::restore $fixed; return [list fail $net "a notch fill would touch another net"]}
         dict set fills $net $f
     }
     set ms $S(mcon)
@@ -770,15 +769,12 @@ proc route::validate {routes fixed} {
             if {$a eq $b} continue
             if {[route::dist $a $b] < 0.19 - 1e-9} {
                 set n [lindex $ms $i 1]
-                route::reset $cellW; foreach s $fixed {route::add {*}$s}
+                route::restore $fixed
                 return [list fail $n "vias closer than 0.19"]
             }
         }
     }
-    # the fixed shapes again (for the next iteration's notch checks)
-    route::reset $cellW
-    foreach s $fixed {route::add {*}$s}
-    set keepout {}
+    route::restore $fixed
     return [list ok $fills]
 }
 

@@ -7,8 +7,10 @@ name=$1; res=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT=$root TMPD=$(mktemp -d)
 trap 'rm -rf "$TMPD"' EXIT
-# as the Makefile's: no address-space randomization (deterministic extraction)
-export MAGIC="setarch $(uname -m) -R magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+# Magic as the Makefile runs it (exported there: no address-space
+# randomization, so extraction is deterministic); run this through make
+: "${MAGIC:?tests/damage.sh runs under make (make test), which sets MAGIC}"
+export MAGIC
 script=$root/tests/damage/$name.sh
 what=$(sed -n 's/^# damage: //p' "$script")
 bash "$script"
