@@ -83,6 +83,17 @@ two-layer maze router. The static forms are now proof cells in
 sites (the semi-static th33_1 takes 13), DRC- and LVS-clean with pin access
 (`make test`). They replace the semi-static cells in the static-gates issue.
 
+TH44 shows where the template still binds: with Smith's hold network as
+drawn, Y.(A+B+C+D) with one Y device, the hold node h joins five devices,
+so it takes three diffusion nodes of the n row (hp likewise in the p row),
+and the router found no wiring for any of ~800 placements (session 5).
+Written out per input, Y.A + Y.B + Y.C + Y.D (and Y'.A' + ... in the p
+row: the same function, four more devices per row), every hold node joins
+exactly two devices, each row is one diffusion chain in which only yb comes
+back, and n and p carry the same nets above each other. That wires:
+th44s_1, 16 sites (26 devices; the semi-static th44_1 is also 16 and the
+smallest kit composite 15), router 89 s.
+
 ## The cost of the keeper
 Long keepers make wide cells (TH33 13 sites, TH44 16) and slow resets at ss
 (a 4 ns walk step is needed; 2 ns failed TH33 at ss). Against the kit
