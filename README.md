@@ -122,14 +122,14 @@ against its held value mid-step, compared step by step with the same walk of
 the Verilog models in iverilog.
 
 **Time.** On 2 cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean
-clone of 396de0c (2026-12-16, 281 checks) took 1384 s (23 min) for
-`make test`: 281 passed, 0 failed (7c6e593: 1425 s), while a helper's
-search jobs ran on the other six cores. (A run of ab49aab took 1753 s and failed
+clone of 8b9a933 (2026-12-16, 288 checks) took 1395 s (23 min) for
+`make test`: 288 passed, 0 failed, while a helper's router searches ran on
+other cores (396de0c, 281 checks: 1384 s). (A run of ab49aab took 1753 s and failed
 `kit-compare-same` once: Magic's extraction under address-space
 randomization moved a last digit; Magic now runs under `setarch -R`.) The
-layouts take seconds (the router 0.2-4 s per library cell,
-`reports/cells.md`); most of the time is the Liberty of both corners and
-the proof.
+layouts take seconds (the router 0.2-7 s per library cell,
+`reports/cells.md`; the proof cells up to 90 s, th44s_1); most of the time
+is the Liberty of both corners and the proof.
 
 The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit
 adder using every cell) in iverilog with our models, all 512 (a, b, cin)
