@@ -128,7 +128,7 @@ other cores (396de0c, 281 checks: 1384 s). (A run of ab49aab took 1753 s and fai
 `kit-compare-same` once: Magic's extraction under address-space
 randomization moved a last digit; Magic now runs under `setarch -R`.) The
 layouts take seconds (the router 0.2-7 s per library cell,
-`reports/cells.md`; the proof cells up to 90 s, th44s_1); most of the time
+`reports/cells.md`; the proof cells up to 27 s, th23w2s_1); most of the time
 is the Liberty of both corners and the proof.
 
 The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit

@@ -91,8 +91,11 @@ Written out per input, Y.A + Y.B + Y.C + Y.D (and Y'.A' + ... in the p
 row: the same function, four more devices per row), every hold node joins
 exactly two devices, each row is one diffusion chain in which only yb comes
 back, and n and p carry the same nets above each other. That wires:
-th44s_1, 16 sites (26 devices; the semi-static th44_1 is also 16 and the
-smallest kit composite 15), router 89 s.
+th44s_1, 15 sites (26 devices; the semi-static th44_1 takes 16, the
+smallest kit composite 15), router 18 s. The order was chosen with a
+throwaway enumeration of the paired n/p chains that kept those with at most
+three nets over any column; a first order with four wired only at 16 sites
+(router 89 s).
 
 ## The cost of the keeper
 Long keepers make wide cells (TH33 13 sites, TH44 16) and slow resets at ss

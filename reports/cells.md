@@ -30,6 +30,6 @@ The generator's proof cells (`tests/cases/static/`, Smith's static forms; issue 
 |---|---|---|---|---|---|---|---|---|---|
 | `sky130_eh_sc_hd__th23w2s_1` | A+BC, hold | 16 | 12 | pass / pass | pass | pass | pass | pass / pass | 28 / 18.81 s |
 | `sky130_eh_sc_hd__th33s_1` | ABC, hold | 16 | 12 | pass / pass | pass | pass | pass | pass / pass | 9 / 1.08 s |
-| `sky130_eh_sc_hd__th44s_1` | ABCD, hold | 26 | 16 | pass / pass | pass | pass | pass | pass / pass | 33 / 81.52 s |
+| `sky130_eh_sc_hd__th44s_1` | ABCD, hold | 26 | 15 | pass / pass | pass | pass | pass | pass / pass | 16 / 16.74 s |
 
 Proof (every gate in one ngspice session per corner against the Verilog models): tt: pass (16 gates, 0 disagreements, ngspice 52.5 s (one session)); ss: pass (16 gates, 0 disagreements, ngspice 52.8 s (one session))

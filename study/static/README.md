@@ -22,7 +22,7 @@ h and hp (their contact landings), and the five pins' landing boxes block
 
 TH44 was then solved (session 6) by writing the hold networks out per input,
 Y.A + Y.B + Y.C + Y.D: every hold node joins two devices and each row is one
-chain (`tests/cases/static/sky130_eh_sc_hd__th44s_1`, 16 sites).
+chain (`tests/cases/static/sky130_eh_sc_hd__th44s_1`, 15 sites).
 
 TH54w22 keeps one node of degree three in its set network, x (A.B.(C+D):
 B, C and D meet there), and its p hold network Y'.(A'+B'+C'.D') has C' and
