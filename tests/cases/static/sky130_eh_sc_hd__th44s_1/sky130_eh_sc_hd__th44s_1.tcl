@@ -8,7 +8,7 @@
 # hold node joins exactly two devices and each row is one diffusion chain in
 # which only yb comes back. With one shared Y device the hold node h takes
 # three diffusion nodes of the n row, and no placement of ~800 routed wired
-# (study/static/README.md). The hold devices are minimum width (W 0.42)
+# (session 5; docs/circuits.md). The hold devices are minimum width (W 0.42)
 # beside the 0.52 / 0.94 set and reset devices: both rows mix widths.
 # Placement: the 15-site orders with at most three nets over any column
 # (a design-aid enumeration, session 6), the first that wired.

@@ -13,4 +13,3 @@ is here. Nothing else may be skipped: a make target with a check is in
 | semi-static cells (th23, th23w2, th24comp, th33, th33w2, th34w2, th44, th54w22, thand0) | delay vs kit composite (`reports/kit_compare.md`) | faster than the smallest kit composite (issue 14) | 1.5-2.2x slower at tt (session 5, `reports/kit_compare.md`; 1.6-2.1x in session 3, before generator v2) |
 | th44ndr_1 | mismatch Monte Carlo (`make mc`, 200 samples) | 200/200 functional | tt 193/200, ss 198/200 (`reports/ndr_mc.md`); `make mc` is not in `make test`: 4450 s on 4 cores |
 | th44ndr_1 | skew corners sf / fs (schematic, study/ndr) | functional at sf and fs | fails: sf 61 steps, fs 2 steps (study/ndr/README.md) |
-| static-form TH54w22 (generator proof cell) | build DRC/LVS clean with pin access (issue 12, item 5) | in `tests/cases/static/` | TH33, TH23w2 and TH44 (15 sites, hold written out per input; session 6) done, every check in `make test`; TH54w22 not found yet: no wiring for its per-input form (13 columns, 16-18 sites) nor for the 40 best placements of a compact factoring at 14-15 sites (session 6, `study/static/README.md`) |

@@ -97,6 +97,22 @@ throwaway enumeration of the paired n/p chains that kept those with at most
 three nets over any column; a first order with four wired only at 16 sites
 (router 89 s).
 
+TH54w22 keeps a node of degree three in its set network, A.B.(C+D) (x,
+where B, C and D meet), and its p hold network Y'.(A'+B'+C'.D') has C' and
+D' in series, so the per-input form leaves A, B, C, D and Y all crossing the
+middle of the cell with nested spans; none of its orders wired (16-18
+sites, 13-123 edges left in conflict; session 6, with a helper). A
+factoring wires: pull-down (C+D).(A.B + Y) + Y.A + Y.B, pull-up
+C'.D'.(A'.B' + Y') + Y'.A' + Y'.B' (the same two functions), with the
+x-to-VGND and m-to-VPWR Y devices doubled so that x sits on three nodes with
+only yb or VGND between them and m on two with VPWR between. Only A, B and
+Y then need the middle tracks; x takes a short met1 run over the n row and
+m the li1 track over the p row. th54w22s_1: 11 columns, 22 devices, 16
+sites with every column at 0.27 (the semi-static th54w22_1 takes 16, the
+smallest kit composite 15), router 7 iterations / 30 s. Measured on the
+same placement: at 16 sites widen 0.27-0.29 wire and 0.30 does not; at 15
+sites only 0.28 wires (at the last column offset tried); 14 sites do not.
+
 ## The cost of the keeper
 Long keepers make wide cells (TH33 13 sites, TH44 16) and slow resets at ss
 (a 4 ns walk step is needed; 2 ns failed TH33 at ss). Against the kit
