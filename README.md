@@ -122,13 +122,13 @@ against its held value mid-step, compared step by step with the same walk of
 the Verilog models in iverilog.
 
 **Time.** On 2 cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean
-clone of 8b9a933 (2026-12-16, 288 checks) took 1395 s (23 min) for
-`make test`: 288 passed, 0 failed, while a helper's router searches ran on
-other cores (396de0c, 281 checks: 1384 s). (A run of ab49aab took 1753 s and failed
+clone of a84e387 (2026-12-17, 295 checks) took 1600 s (27 min) for
+`make test`: 295 passed, 0 failed, the machine otherwise idle (8b9a933,
+288 checks: 1395 s, with a helper's router searches on other cores). (A run of ab49aab took 1753 s and failed
 `kit-compare-same` once: Magic's extraction under address-space
 randomization moved a last digit; Magic now runs under `setarch -R`.) The
 layouts take seconds (the router 0.2-7 s per library cell,
-`reports/cells.md`; the proof cells up to 27 s, th23w2s_1); most of the time
+`reports/cells.md`; the proof cells 1-40 s); most of the time
 is the Liberty of both corners and the proof.
 
 The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit

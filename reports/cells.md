@@ -7,29 +7,30 @@ Routed: the router's negotiation iterations / seconds for the cell.
 
 | cell | set function | transistors | sites v1 | sites | area um² | kit yardstick | its area um² | ratio | DRC Magic / KLayout | LVS | row | not-kit | extracted walk tt / ss | pins | routed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `sky130_eh_sc_hd__th12_1` | A+B | 6 | 5 | 5 | 6.26 | or2_1 | 6.26 | 1.00 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 8 / 0.21 s |
-| `sky130_eh_sc_hd__th12_2` | A+B | 8 | 7 | 7 | 8.76 | or2_2 | 6.26 | 1.40 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.21 s |
-| `sky130_eh_sc_hd__th13_1` | A+B+C | 8 | 6 | 6 | 7.51 | or3_1 | 6.26 | 1.20 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.20 s |
+| `sky130_eh_sc_hd__th12_1` | A+B | 6 | 5 | 5 | 6.26 | or2_1 | 6.26 | 1.00 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 8 / 0.42 s |
+| `sky130_eh_sc_hd__th12_2` | A+B | 8 | 7 | 7 | 8.76 | or2_2 | 6.26 | 1.40 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.25 s |
+| `sky130_eh_sc_hd__th13_1` | A+B+C | 8 | 6 | 6 | 7.51 | or3_1 | 6.26 | 1.20 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.21 s |
 | `sky130_eh_sc_hd__th22_1` | AB, hold | 12 | 9 | 8 | 10.01 | maj3_1, Y fed back | 10.01 | 1.00 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 0.42 s |
-| `sky130_eh_sc_hd__th22_2` | AB, hold | 14 | 11 | 10 | 12.51 | maj3_2, Y fed back | 11.26 | 1.11 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 11 / 0.96 s |
-| `sky130_eh_sc_hd__th22ndr_1` | AB, hold | 12 | 19 | 19 | 23.77 | maj3_1, Y fed back | 10.01 | 2.37 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 0.43 s |
-| `sky130_eh_sc_hd__th23_1` | AB+AC+BC, hold | 14 | 15 | 15 | 18.77 | maj3 + or3 + a21o | 23.78 | 0.79 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 0.75 s |
-| `sky130_eh_sc_hd__th23w2_1` | A+BC, hold | 10 | 13 | 13 | 16.27 | a21o (A+BC) + or3 + a21o | 21.28 | 0.76 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 0.96 s |
-| `sky130_eh_sc_hd__th24comp_1` | AC+AD+BC+BD, hold | 12 | 16 | 16 | 20.02 | o22a ((A+B)(C+D)) + or4 + a21o | 23.78 | 0.84 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 3.03 s |
-| `sky130_eh_sc_hd__th33_1` | ABC, hold | 10 | 13 | 13 | 16.27 | and3 + or3 + a21o | 20.03 | 0.81 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.32 s |
-| `sky130_eh_sc_hd__th33w2_1` | AB+AC, hold | 10 | 13 | 13 | 16.27 | o21a (A(B+C)) + or3 + a21o | 21.28 | 0.76 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 1.29 s |
-| `sky130_eh_sc_hd__th34w2_1` | AB+AC+AD+BCD, hold | 18 | 19 | 19 | 23.77 | o31a (A(B+C+D)) + a31o (BCD + it) + or4 + a21o | 32.54 | 0.73 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 25 / 2.35 s |
+| `sky130_eh_sc_hd__th22_2` | AB, hold | 14 | 11 | 10 | 12.51 | maj3_2, Y fed back | 11.26 | 1.11 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 11 / 1.00 s |
+| `sky130_eh_sc_hd__th22ndr_1` | AB, hold | 12 | 19 | 19 | 23.77 | maj3_1, Y fed back | 10.01 | 2.37 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 0.47 s |
+| `sky130_eh_sc_hd__th23_1` | AB+AC+BC, hold | 14 | 15 | 15 | 18.77 | maj3 + or3 + a21o | 23.78 | 0.79 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 0.78 s |
+| `sky130_eh_sc_hd__th23w2_1` | A+BC, hold | 10 | 13 | 13 | 16.27 | a21o (A+BC) + or3 + a21o | 21.28 | 0.76 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 1.91 s |
+| `sky130_eh_sc_hd__th24comp_1` | AC+AD+BC+BD, hold | 12 | 16 | 16 | 20.02 | o22a ((A+B)(C+D)) + or4 + a21o | 23.78 | 0.84 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 3.33 s |
+| `sky130_eh_sc_hd__th33_1` | ABC, hold | 10 | 13 | 13 | 16.27 | and3 + or3 + a21o | 20.03 | 0.81 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.57 s |
+| `sky130_eh_sc_hd__th33w2_1` | AB+AC, hold | 10 | 13 | 13 | 16.27 | o21a (A(B+C)) + or3 + a21o | 21.28 | 0.76 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 3 / 1.45 s |
+| `sky130_eh_sc_hd__th34w2_1` | AB+AC+AD+BCD, hold | 18 | 19 | 19 | 23.77 | o31a (A(B+C+D)) + a31o (BCD + it) + or4 + a21o | 32.54 | 0.73 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 25 / 2.55 s |
 | `sky130_eh_sc_hd__th44_1` | ABCD, hold | 12 | 16 | 16 | 20.02 | and4 + or4 + a21o | 23.78 | 0.84 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 4 / 0.50 s |
 | `sky130_eh_sc_hd__th44ndr_1` | ABCD, hold | 16 | 20 | 20 | 25.02 | and4 + or4 + a21o | 23.78 | 1.05 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 4 / 0.79 s |
-| `sky130_eh_sc_hd__th54w22_1` | ABC+ABD, hold | 12 | 16 | 16 | 20.02 | o211a (AB(C+D)) + or4 + a21o | 25.03 | 0.80 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.37 s |
-| `sky130_eh_sc_hd__thand0_1` | AB+AD+BC, hold | 16 | 18 | 18 | 22.52 | a22o (AB+BC) + a21o (AD + it) + or4 + a21o | 31.29 | 0.72 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 10 / 1.67 s |
+| `sky130_eh_sc_hd__th54w22_1` | ABC+ABD, hold | 12 | 16 | 16 | 20.02 | o211a (AB(C+D)) + or4 + a21o | 25.03 | 0.80 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 2 / 0.48 s |
+| `sky130_eh_sc_hd__thand0_1` | AB+AD+BC, hold | 16 | 18 | 18 | 22.52 | a22o (AB+BC) + a21o (AD + it) + or4 + a21o | 31.29 | 0.72 | pass / pass | pass | pass | pass | pass / pass | pass / pass | 10 / 1.94 s |
 
 The generator's proof cells (`tests/cases/static/`, Smith's static forms; issue 12):
 
 | cell | set function | transistors | sites | DRC Magic / KLayout | LVS | row | extracted walk tt | pins | routed |
 |---|---|---|---|---|---|---|---|---|---|
-| `sky130_eh_sc_hd__th23w2s_1` | A+BC, hold | 16 | 12 | pass / pass | pass | pass | pass | pass / pass | 28 / 18.81 s |
-| `sky130_eh_sc_hd__th33s_1` | ABC, hold | 16 | 12 | pass / pass | pass | pass | pass | pass / pass | 9 / 1.08 s |
-| `sky130_eh_sc_hd__th44s_1` | ABCD, hold | 26 | 15 | pass / pass | pass | pass | pass | pass / pass | 16 / 16.74 s |
+| `sky130_eh_sc_hd__th23w2s_1` | A+BC, hold | 16 | 12 | pass / pass | pass | pass | pass | pass / pass | 28 / 25.56 s |
+| `sky130_eh_sc_hd__th33s_1` | ABC, hold | 16 | 12 | pass / pass | pass | pass | pass | pass / pass | 9 / 1.18 s |
+| `sky130_eh_sc_hd__th44s_1` | ABCD, hold | 26 | 15 | pass / pass | pass | pass | pass | pass / pass | 16 / 10.81 s |
+| `sky130_eh_sc_hd__th54w22s_1` | ABC+ABD, hold | 22 | 16 | pass / pass | pass | pass | pass | pass / pass | 7 / 39.02 s |
 
-Proof (every gate in one ngspice session per corner against the Verilog models): tt: pass (16 gates, 0 disagreements, ngspice 52.5 s (one session)); ss: pass (16 gates, 0 disagreements, ngspice 52.8 s (one session))
+Proof (every gate in one ngspice session per corner against the Verilog models): tt: pass (16 gates, 0 disagreements, ngspice 64.4 s (one session)); ss: pass (16 gates, 0 disagreements, ngspice 62.4 s (one session))
