@@ -21,6 +21,7 @@ export GPL_TIMING_DRIVEN = 0
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_FLOORPLAN_TCL  = $(EH_ROOT)/block/hooks.tcl
+export PRE_PDN_TCL        = $(EH_ROOT)/block/hooks_pre_pdn.tcl
 export POST_PDN_TCL       = $(EH_ROOT)/block/hooks.tcl
 
 # a small block: 40 % utilisation, flat

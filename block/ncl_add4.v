@@ -29,7 +29,7 @@ module ncl_add4 (
     // adder: carries out of each bit, sums
     wire [3:0] c1, c0, sum1, sum0;
     // acknowledges inside the block
-    wire       done_in, done_out, ki_in_u, ki_in, ki_out, ki_b;
+    wire       done_in, done_out, ki_in_u, ki_in, ki_inb, ki_out, ki_b;
 
     // ---- input register: TH22 per rail, second input the acknowledge -----
     // a and b rails drive one or two adder gates and a completion gate: drive 1
@@ -41,14 +41,14 @@ module ncl_add4 (
     sky130_eh_sc_hd__th22_1 rega0_2 (.A(a0[2]), .B(ki_in), .Y(ra0[2]));
     sky130_eh_sc_hd__th22_1 rega1_3 (.A(a1[3]), .B(ki_in), .Y(ra1[3]));
     sky130_eh_sc_hd__th22_1 rega0_3 (.A(a0[3]), .B(ki_in), .Y(ra0[3]));
-    sky130_eh_sc_hd__th22_1 regb1_0 (.A(b1[0]), .B(ki_in), .Y(rb1[0]));
-    sky130_eh_sc_hd__th22_1 regb0_0 (.A(b0[0]), .B(ki_in), .Y(rb0[0]));
-    sky130_eh_sc_hd__th22_1 regb1_1 (.A(b1[1]), .B(ki_in), .Y(rb1[1]));
-    sky130_eh_sc_hd__th22_1 regb0_1 (.A(b0[1]), .B(ki_in), .Y(rb0[1]));
-    sky130_eh_sc_hd__th22_1 regb1_2 (.A(b1[2]), .B(ki_in), .Y(rb1[2]));
-    sky130_eh_sc_hd__th22_1 regb0_2 (.A(b0[2]), .B(ki_in), .Y(rb0[2]));
-    sky130_eh_sc_hd__th22_1 regb1_3 (.A(b1[3]), .B(ki_in), .Y(rb1[3]));
-    sky130_eh_sc_hd__th22_1 regb0_3 (.A(b0[3]), .B(ki_in), .Y(rb0[3]));
+    sky130_eh_sc_hd__th22_1 regb1_0 (.A(b1[0]), .B(ki_inb), .Y(rb1[0]));
+    sky130_eh_sc_hd__th22_1 regb0_0 (.A(b0[0]), .B(ki_inb), .Y(rb0[0]));
+    sky130_eh_sc_hd__th22_1 regb1_1 (.A(b1[1]), .B(ki_inb), .Y(rb1[1]));
+    sky130_eh_sc_hd__th22_1 regb0_1 (.A(b0[1]), .B(ki_inb), .Y(rb0[1]));
+    sky130_eh_sc_hd__th22_1 regb1_2 (.A(b1[2]), .B(ki_inb), .Y(rb1[2]));
+    sky130_eh_sc_hd__th22_1 regb0_2 (.A(b0[2]), .B(ki_inb), .Y(rb0[2]));
+    sky130_eh_sc_hd__th22_1 regb1_3 (.A(b1[3]), .B(ki_inb), .Y(rb1[3]));
+    sky130_eh_sc_hd__th22_1 regb0_3 (.A(b0[3]), .B(ki_inb), .Y(rb0[3]));
     // each cin rail drives four minterm gates of bit 0 and the completion: drive 2
     sky130_eh_sc_hd__th22_2 regc1 (.A(cin1), .B(ki_in), .Y(rc1));
     sky130_eh_sc_hd__th22_2 regc0 (.A(cin0), .B(ki_in), .Y(rc0));
@@ -152,9 +152,12 @@ module ncl_add4 (
     sky130_eh_sc_hd__th33w2_1 coutdone (.A(ts), .B(cout1), .C(cout0), .Y(done_out));
 
     // ---- acknowledges and reset (kit cells: no NCL cell inverts) --------------
-    // ki_in = not(done_out) and not(rst), buffered to the 18 input-register gates
+    // ki_in = not(done_out) and not(rst), buffered to the 18 input-register
+    // gates by two buffers (a and cin rails: 10; b rails: 8), as the block's
+    // max_fanout of 10 asks
     sky130_fd_sc_hd__nor2_1 kiinnor (.A(done_out), .B(rst), .Y(ki_in_u));
     sky130_fd_sc_hd__buf_2  kiinbuf (.A(ki_in_u), .X(ki_in));
+    sky130_fd_sc_hd__buf_2  kiinbufb (.A(ki_in_u), .X(ki_inb));
     // ki_out = ki and not(rst), to the 10 output-register gates
     sky130_fd_sc_hd__inv_1  kiinv   (.A(ki), .Y(ki_b));
     sky130_fd_sc_hd__nor2_1 kioutnor (.A(ki_b), .B(rst), .Y(ki_out));
