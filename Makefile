@@ -11,6 +11,8 @@
 # source of its layout; everything else is derived under build/.
 
 SHELL      := /bin/bash
+# the cores the runs share (make test runs -j$(NPROC); a flow uses $(NPROC) threads)
+NPROC      := $(shell nproc)
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -363,14 +365,13 @@ PINACCESSRES    := $(foreach c,$(CELLS),$(foreach s,$(PINSETTINGS),$(R)/$(c).pin
 PINACCESSKITRES := $(foreach k,$(PINKIT),$(foreach s,$(PINSETTINGS),$(R)/kit.$(k).pinaccess-$(s).res))
 $(foreach k,pinaccess_alone_pin_covered pinaccess_crowded_pin_covered pinaccess_crowded_edge_metal,$(R)/damage.$(k).res): \
     verify/pinaccess.tcl verify/check.tcl tests/damage/pinaccess.inc tests/damage/lef_obs.tcl
-.PHONY: pinaccess block
+.PHONY: pinaccess
 pinaccess:
 	@$(MAKE) --no-print-directory -k -j$(NPROC) $(PINACCESSKITRES) $(PINACCESSRES); \
 	 tclsh tests/summary.tcl $(R) $(PINACCESSKITRES) $(PINACCESSRES)
-block: $(B)/$(LIB).gds $(B)/$(LIB).lef
-	@mkdir -p $(B)/block
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk EH_ROOT=$(CURDIR) \
-	    WORK_HOME=$(CURDIR)/$(B)/block NUM_CORES=$(NPROC)
+
+# the routed blocks: place and route, sign-off, timing (issue 13)
+include block/block.mk
 
 # ---- tests -----------------------------------------------------------------
 CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
@@ -390,13 +391,12 @@ $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(
 PROOFRES  := $(foreach c,$(PROOFCELLS),$(foreach k,$(PROOFCHECKS),$(R)/$(c).$(k).res))
 PINRES    := $(PINACCESSKITRES) $(PINACCESSRES)
 LIBRES    := $(R)/functions.res $(R)/block-func.res $(R)/datasheets-same.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
-checks: $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
+checks: $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(CASERES) $(DAMAGERES)
 
-NPROC     := $(shell nproc)
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
-	 tclsh tests/summary.tcl $(R) $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(CASERES) $(DAMAGERES)
+	 tclsh tests/summary.tcl $(R) $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(CASERES) $(DAMAGERES)
 
 report: 
 	@tclsh tools/report.tcl reports/cells.md $(R) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) > /dev/null

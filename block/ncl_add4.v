@@ -29,7 +29,7 @@ module ncl_add4 (
     // adder: carries out of each bit, sums
     wire [3:0] c1, c0, sum1, sum0;
     // acknowledges inside the block
-    wire       done_in, done_out, ki_in_u, ki_in, ki_inb, ki_out, ki_b;
+    wire       done_in, done_out, ki_in_u, ki_in, ki_inb, ki_out_u, ki_out, ki_b;
 
     // ---- input register: TH22 per rail, second input the acknowledge -----
     // a and b rails drive one or two adder gates and a completion gate: drive 1
@@ -158,7 +158,9 @@ module ncl_add4 (
     sky130_fd_sc_hd__nor2_1 kiinnor (.A(done_out), .B(rst), .Y(ki_in_u));
     sky130_fd_sc_hd__buf_2  kiinbuf (.A(ki_in_u), .X(ki_in));
     sky130_fd_sc_hd__buf_2  kiinbufb (.A(ki_in_u), .X(ki_inb));
-    // ki_out = ki and not(rst), to the 10 output-register gates
+    // ki_out = ki and not(rst), buffered to the 10 output-register gates (the
+    // nor2_1 alone gives them a 1.07 ns edge at tt, over the 0.75 ns limit)
     sky130_fd_sc_hd__inv_1  kiinv   (.A(ki), .Y(ki_b));
-    sky130_fd_sc_hd__nor2_1 kioutnor (.A(ki_b), .B(rst), .Y(ki_out));
+    sky130_fd_sc_hd__nor2_1 kioutnor (.A(ki_b), .B(rst), .Y(ki_out_u));
+    sky130_fd_sc_hd__buf_2  kioutbuf (.A(ki_out_u), .X(ki_out));
 endmodule

@@ -480,5 +480,79 @@ switch $check {
         verdict $resfile $ok $check [opt cell] [format "%s %d samples, peak %.2f uA sd %.3f uA, %s" [opt corner] [llength $sm] \
             [expr {$m * 1e6}] [expr {$sd * 1e6}] [mc::summaryline $r]]
     }
+    block-route {
+        # a routed block (issue 13): the flow ran to its end (the routed GDS
+        # is there) and the detailed router's last count of violations is 0
+        set top [opt top]
+        set log [opt log]
+        if {![file exists [opt gds]]} {verdict $resfile 0 $check $top "no routed GDS [opt gds]: the flow stopped (log [opt flowlog])"}
+        if {![file exists $log]} {verdict $resfile 0 $check $top "no detailed-route log $log"}
+        set fh [open $log]; set text [read $fh]; close $fh
+        set counts [regexp -all -inline {Number of violations = (\d+)} $text]
+        if {![llength $counts]} {verdict $resfile 0 $check $top "no violation count in $log"}
+        set n [lindex $counts end]
+        set ant [lindex [regexp -all -inline {Found (\d+) antenna violations} $text] end]
+        verdict $resfile [expr {$n == 0}] $check $top "detailed route: $n violations ([expr {[llength $counts] / 2}] counts in the log, the last taken), antenna: [expr {$ant eq "" ? "not reported" : $ant}]"
+    }
+    block-count {
+        # nothing removed, swapped or added: the routed netlist has, for every
+        # cell, the source's instances (same names); only the flow's physical
+        # cells (taps, fill: phys=) are new
+        set top [opt top]
+        set phys [opt phys]
+        set inst {}
+        foreach k {source final} {
+            set fh [open [opt $k]]; set text [read $fh]; close $fh
+            set m {}
+            foreach {- cell name} [regexp -all -line -inline {^\s*(sky130_\w+)\s+(\S+)\s*\(} $text] {
+                if {$k eq "final" && $cell in $phys} continue
+                dict lappend m $cell $name
+            }
+            if {![dict size $m]} {verdict $resfile 0 $check $top "no cell instance in [opt $k]"}
+            dict set inst $k $m
+        }
+        set bad {}
+        set total 0
+        foreach cell [lsort -unique [concat [dict keys [dict get $inst source]] [dict keys [dict get $inst final]]]] {
+            set a [expr {[dict exists $inst source $cell] ? [lsort [dict get $inst source $cell]] : {}}]
+            set b [expr {[dict exists $inst final $cell] ? [lsort [dict get $inst final $cell]] : {}}]
+            puts [format "  %-32s source %3d final %3d" $cell [llength $a] [llength $b]]
+            incr total [llength $a]
+            if {$a ne $b} {lappend bad "[regsub {^sky130_(\w\w)_sc_hd__} $cell {\1:}] [llength $a]->[llength $b]"}
+        }
+        verdict $resfile [expr {![llength $bad]}] $check $top [expr {[llength $bad] ? "differs: [join $bad {, }]" \
+            : "$total instances of [dict size [dict get $inst source]] cells, each as in the source"}]
+    }
+    block-drc-klayout {
+        # the kit's deck (feol, beol, offgrid) on the routed block's sign-off
+        # GDS; every pin shape must be drawn (PINONLY 0)
+        set top [opt top]
+        set rc [catch {exec sh $root/block/signoff/drc_klayout.sh [opt gds] $top [opt dir] 2>@1} out]
+        puts $out
+        if {![regexp -line "^DRC-KLAYOUT $top (\\d+)\$" $out -> n] || ![regexp -line "^PINONLY $top (\\d+)\$" $out -> p]} {
+            verdict $resfile 0 $check $top "no verdict from drc_klayout.sh (exit $rc)"
+        }
+        verdict $resfile [expr {$rc == 0 && $n == 0 && $p == 0}] $check $top "$n errors, $p pin shapes not drawn"
+    }
+    block-drc-magic {
+        # Magic drc(full) of the routed block; each error placed inside a
+        # cell (found on that cell alone) or over it (block/signoff/drc_magic.tcl)
+        set top [opt top]
+        set out [magic $root/block/signoff/drc_magic.tcl EH_GDS [opt gds] EH_TOP $top EH_DEF [opt def]]
+        puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC-MAGIC|REASON|ERR|INSIDE|OVER|TOP)}] \n]
+        if {![regexp -line "^DRC-MAGIC $top (\\d+)\$" $out -> n]} {
+            verdict $resfile 0 $check $top "magic did not report: [lindex [lsearch -all -inline [split $out \n] DRC-MAGIC-ERROR*] 0]"
+        }
+        verdict $resfile [expr {$n == 0}] $check $top "$n errors"
+    }
+    block-lvs {
+        # Magic-extracted sign-off GDS against the powered routed netlist,
+        # our cells' hand-written CDL and the kit's SPICE (block/signoff/lvs.sh)
+        set top [opt top]
+        set rc [catch {exec sh $root/block/signoff/lvs.sh [opt gds] $top [opt odb] [opt dir] 2>@1} out]
+        puts $out
+        set ok [expr {$rc == 0 && [regexp -line "^LVS $top match\$" $out]}]
+        verdict $resfile $ok $check $top [expr {$ok ? "match" : [lindex [split [string trim $out] \n] 0]}]
+    }
     default {error "unknown check $check"}
 }

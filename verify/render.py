@@ -1,5 +1,6 @@
 # render.py -- small PNG of a cell's GDS (KLayout; Tcl has no layout renderer).
-# usage: klayout -b -r verify/render.py -rd gds=X.gds -rd cell=NAME -rd out=X.png [-rd px=600]
+# usage: klayout -b -r verify/render.py -rd gds=X.gds -rd cell=NAME -rd out=X.png [-rd px=600] [-rd metals=all]
+# metals=all adds met2-met5 (a routed block); a cell shows li1 and met1 only
 import klayout.db as db
 import klayout.lay as lay
 lv = lay.LayoutView()
@@ -13,6 +14,8 @@ cv.cell = cv.layout().cell(cell)
 colors = {(64,20):0xa0a0ff, (65,20):0x40c040, (66,20):0xff4040, (66,44):0x000000,
           (67,20):0x8040ff, (67,44):0x404040, (68,20):0x4080ff, (95,20):0xffc0c0,
           (68,16):0x0000ff, (67,16):0x800080}
+if globals().get("metals", "") == "all":
+    colors.update({(68,44):0x202060, (69,20):0xff8000, (70,20):0x00a0a0, (71,20):0x808000, (72,20):0x804040})
 lv.clear_layers()
 for (l, d), c in colors.items():
     li = cv.layout().find_layer(l, d)

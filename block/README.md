@@ -2,7 +2,7 @@
 
 A dual-rail (NCL) 4-bit ripple-carry adder with input and output registers,
 the four-phase acknowledge handshake and completion detection, written as a
-structural netlist of the library's cells (`ncl_add4.v`, 85 of ours, 6 kit
+structural netlist of the library's cells (`ncl_add4.v`, 85 of ours, 7 kit
 cells). It is the proof that the library routes in a real block.
 
 **Status:** the netlist simulates correctly (below). Place-and-route with
@@ -39,7 +39,7 @@ every rail falls to NULL and `ko` rises.
 | th33w2_1 | 2 | last completion gate, input and output side | A(B+C) = TH22(A, TH12(B, C)) with the same hysteresis: folds the cin (cout) pair's TH12 into the tree's last gate |
 | kit inv_1 | 2 | ko = not(done_in); ki inverted for the reset gate | no NCL cell inverts |
 | kit nor2_1 | 2 | acknowledges gated by rst | the reset |
-| kit buf_2 | 2 | the input register's acknowledge: 10 and 8 loads | buffers (max_fanout 10) |
+| kit buf_2 | 3 | the acknowledges: input register 10 and 8 loads, output register 10 | buffers (max_fanout 10, max_transition 0.75 ns) |
 
 Each full adder bit is built in another NCL style, so that every cell has a
 natural place; all four are correct for every input (simulation below).
