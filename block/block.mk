@@ -57,10 +57,25 @@ $(R)/ncl_add4.block-func-routed.res: $(call FLOWRES,ncl_add4)/6_final.v block/tb
 	@$(STAGE) "block-func routed ncl_add4 (512 vectors)" $(B)/ncl_add4/func_routed.log tclsh verify/check.tcl block-func $@ \
 	    netlist=$< tb=block/tb_ncl_add4.v models=$(B)/$(LIB).v dir=$(B)/ncl_add4/func_routed
 
-BLOCKRES := $(foreach b,$(BLOCKS),$(foreach k,$(BLOCKCHECKS),$(R)/$(b).$(k).res)) $(R)/ncl_add4.block-func-routed.res
+# the adder's timing: its SDC and corner table against the spec of issue 13,
+# and OpenSTA reading every corner of the table with the routed block's SPEF
+# (block/signoff/sta.tcl); a corner's verdict judges its limits. tt is in
+# 'make test'; ss is not (our semi-static cells' output edges pass the 0.75 ns
+# max_transition there: a row of UNMET.md) and 'make block' runs it.
+TIMINGSRC := block/ncl_add4.sdc block/corners.txt block/signoff/corners.tcl lib/$(LIBNAME_tt).lib lib/$(LIBNAME_ss).lib
+$(R)/ncl_add4.block-spec.res: block/spec_test.tcl $(TIMINGSRC)
+	@tclsh block/spec_test.tcl $@ sdc=block/ncl_add4.sdc corners=block/corners.txt > $(B)/ncl_add4/spec.log
+$(R)/ncl_add4.block-sta-%.res: $(call FLOWRES,ncl_add4)/6_final.v $(call FLOWRES,ncl_add4)/6_final.spef block/signoff/sta.tcl $(TIMINGSRC)
+	@$(STAGE) "block-sta-$* ncl_add4" $(B)/ncl_add4/sta_$*.log env EH_JUDGE=$* EH_RES=$@ EH_TOP=ncl_add4 \
+	    EH_NETLIST=$< EH_SDC=block/ncl_add4.sdc EH_SPEF=$(call FLOWRES,ncl_add4)/6_final.spef sta -no_init -exit block/signoff/sta.tcl
+BLOCKUNMET := $(R)/ncl_add4.block-sta-ss.res
+
+BLOCKRES := $(foreach b,$(BLOCKS),$(foreach k,$(BLOCKCHECKS),$(R)/$(b).$(k).res)) $(R)/ncl_add4.block-func-routed.res \
+            $(R)/ncl_add4.block-spec.res $(R)/ncl_add4.block-sta-tt.res
 # the damage cases (tests/damage/block_*.sh) edit copies of the routed adder
 $(patsubst tests/damage/%.sh,$(R)/damage.%.res,$(wildcard tests/damage/block_*.sh)): \
-    $(B)/ncl_add4/ncl_add4.gds $(call FLOWRES,ncl_add4)/6_final.v tests/damage/block.inc tests/damage/gds_edit.py
+    $(B)/ncl_add4/ncl_add4.gds $(call FLOWRES,ncl_add4)/6_final.v $(call FLOWRES,ncl_add4)/6_final.spef \
+    tests/damage/block.inc tests/damage/timing.inc tests/damage/gds_edit.py block/spec_test.tcl block/signoff/sta.tcl $(TIMINGSRC)
 
 # a picture of the routed adder for block/README.md (the one renderer)
 $(B)/ncl_add4/ncl_add4.png: $(B)/ncl_add4/ncl_add4.gds verify/render.py
@@ -69,7 +84,8 @@ $(B)/ncl_add4/ncl_add4.png: $(B)/ncl_add4/ncl_add4.gds verify/render.py
 .PHONY: block blockpicture
 # 'make block': place, route and sign off every block, with a summary
 block:
-	@$(MAKE) --no-print-directory -k -j$(NPROC) $(BLOCKRES); tclsh tests/summary.tcl $(R) $(BLOCKRES)
+	@$(MAKE) --no-print-directory -k -j$(NPROC) $(BLOCKRES) $(BLOCKUNMET); \
+	 echo "not in make test (UNMET.md): $(notdir $(BLOCKUNMET))"; tclsh tests/summary.tcl $(R) $(BLOCKRES) $(BLOCKUNMET)
 blockpicture: $(B)/ncl_add4/ncl_add4.png
 	@cp $< block/ncl_add4.png
 	@echo "block/ncl_add4.png updated"

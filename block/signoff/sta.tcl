@@ -1,48 +1,123 @@
-# sta.tcl -- static timing of a routed block at one corner (OpenSTA).
-#   EH_CORNER=tt EH_TOP=top EH_NETLIST=6_final.v EH_SDC=6_final.sdc EH_SPEF=6_final.spef \
-#     sta -no_init -exit block/signoff/sta.tcl        (openroad -exit works too)
-# env: EH_CORNER tt | ss                   chooses the Liberty pair below
-#      EH_LIBS   optional: Liberty files (space separated) instead of the pair
-#      EH_ROOT   optional: repository root (default: two levels above this file)
-# The SPEF is the flow's one extraction; it is used for both corners.
-# prints report_checks of the worst setup path and
-#   STA <corner> worst_arrival=<ns> slack=<ns> eh_cells_on_path=<k>
-# exit 0 when timing is met; 1 on an unlinked instance (a cell with no Liberty),
-# an unannotated net or no constrained path; 2 on missing input; 3 when the
-# worst path has negative slack (the numbers are still printed).
-proc fail {code msg} {puts "STA-ERROR $msg"; exit $code}
-foreach v {EH_CORNER EH_TOP EH_NETLIST EH_SDC EH_SPEF} {
+# sta.tcl -- static timing of a routed block at every corner of the corner
+# table, in one OpenSTA session.
+#   EH_TOP=ncl_add4 EH_NETLIST=6_final.v EH_SDC=block/ncl_add4.sdc EH_SPEF=6_final.spef \
+#     sta -no_init -exit block/signoff/sta.tcl
+# (OpenSTA itself: OpenROAD's link_design wants a technology LEF first)
+# env: EH_CORNERS optional: the corner table (default block/corners.txt; format
+#                 and reader in block/signoff/corners.tcl): each line gives a
+#                 corner, our Liberty and the kit's
+#      EH_ROOT    optional: repository root (default: two levels above this file)
+#      EH_RES     optional: verdict file, one line "PASS|FAIL block-sta-<judged> <top> <detail>"
+#                 (as verify/check.tcl writes them)
+#      EH_JUDGE   optional: the corners whose limits decide the verdict (default
+#                 all of the table); every corner is read, linked and reported
+# The SPEF is the flow's one OpenRCX extraction: it is read once, for every
+# corner. Each corner gets its own Liberty pair (define_corners, read_liberty
+# -corner). The SDC is the block's (block/ncl_add4.sdc, compared with the
+# spec by block/spec_test.tcl); the flow's 6_final.sdc is its rewrite.
+#
+# Checked, in this order:
+#   - every instance has a Liberty cell at every corner (OpenSTA links a cell
+#     it has no Liberty for as a black box, with a warning only, and a cell
+#     missing from one corner's Liberty would be timed with another's);
+#   - every driven net is annotated from the SPEF;
+#   - at every corner: the design rule limits (max slew, max capacitance,
+#     max fanout: the SDC's, or the Liberty pin's where it is tighter), each
+#     violation listed (a violation at a judged corner fails); the worst
+#     setup path, printed with our cells' arcs on it (it must hold one of
+#     our cells), and its slack. The slack is reported, not judged: the
+#     issue's check is the limits; a negative slack is a row of UNMET.md.
+# Hold is not a check here: the only clock is virtual and every port delay is
+# 0, so a hold slack is the shortest input-to-output delay and cannot go
+# below 0; the shortest path is printed for information.
+# Prints per corner one line
+#   STA <corner> worst_arrival=<ns> slack=<ns> eh_cells_on_path=<k> max_slew_viol=<n>
+#       max_cap_viol=<n> max_fanout_viol=<n> shortest=<ns>
+# exit 0 when every check holds; 1 on an unlinked instance (a cell with no
+# Liberty at a corner), an unannotated net, an SDC or SPEF that does not read,
+# no constrained path or none of our cells on the worst path; 2 on missing
+# input or a bad corner table; 4 when a limit is violated at a judged corner.
+
+set top "?"
+set judge [expr {[info exists env(EH_JUDGE)] && $env(EH_JUDGE) ne "" ? $env(EH_JUDGE) : "all"}]
+proc verdict {ok detail} {
+    global env top
+    if {![info exists env(EH_RES)] || $env(EH_RES) eq ""} return
+    set line "[expr {$ok ? "PASS" : "FAIL"}] block-sta-[join $::judge -] $top $detail"
+    file mkdir [file dirname $env(EH_RES)]
+    set fh [open $env(EH_RES).tmp w]
+    puts $fh $line
+    close $fh
+    file rename -force $env(EH_RES).tmp $env(EH_RES)
+}
+proc fail {code msg} {
+    puts "STA-ERROR $msg"
+    verdict 0 [string range $msg 0 400]
+    exit $code
+}
+foreach v {EH_TOP EH_NETLIST EH_SDC EH_SPEF} {
     if {![info exists env($v)] || $env($v) eq ""} {fail 2 "env $v is not set"}
 }
-set corner $env(EH_CORNER)
-set root [expr {[info exists env(EH_ROOT)] ? $env(EH_ROOT) \
-    : [file dirname [file dirname [file dirname [file normalize [info script]]]]]}]
+set top $env(EH_TOP)
+set here [file dirname [file normalize [info script]]]
+set root [expr {[info exists env(EH_ROOT)] && $env(EH_ROOT) ne "" ? $env(EH_ROOT) \
+    : [file dirname [file dirname $here]]}]
+set table [expr {[info exists env(EH_CORNERS)] && $env(EH_CORNERS) ne "" ? $env(EH_CORNERS) \
+    : [file join $root block corners.txt]}]
 if {![info exists env(PDK_ROOT)]} {fail 2 "env PDK_ROOT is not set"}
-set kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-switch $corner {
-    tt {set libs [list $kit/sky130_fd_sc_hd__tt_025C_1v80.lib $root/lib/sky130_eh_sc_hd__tt_025C_1v80.lib]}
-    ss {set libs [list $kit/sky130_fd_sc_hd__ss_100C_1v60.lib $root/lib/sky130_eh_sc_hd__ss_100C_1v60.lib]}
-    default {fail 2 "unknown corner '$corner' (tt or ss)"}
+source [file join $here corners.tcl]
+if {[catch {corners::read $table} rows]} {fail 2 $rows}
+
+set corners {}
+set cornerlibs [dict create]
+foreach row $rows {
+    set c [dict get $row corner]
+    lappend corners $c
+    dict set cornerlibs $c [lmap f [corners::libs $row $root $env(PDK_ROOT)] {file normalize $f}]
 }
-if {[info exists env(EH_LIBS)] && $env(EH_LIBS) ne ""} {set libs $env(EH_LIBS)}
-foreach f [concat $libs $env(EH_NETLIST) $env(EH_SDC) $env(EH_SPEF)] {
+foreach f [concat {*}[dict values $cornerlibs] $env(EH_NETLIST) $env(EH_SDC) $env(EH_SPEF)] {
     if {![file readable $f]} {fail 2 "input '$f' not found"}
 }
-foreach f $libs {read_liberty $f}
+if {$judge eq "all"} {set judge $corners}
+foreach c $judge {
+    if {$c ni $corners} {fail 2 "EH_JUDGE: no corner '$c' in $table"}
+}
+puts "corners: $corners (from $table), judged: $judge"
+define_corners {*}$corners
+dict for {c libs} $cornerlibs {
+    foreach f $libs {
+        puts "corner $c: $f"
+        if {[catch {read_liberty -corner $c $f} msg]} {fail 1 "Liberty '$f' (corner $c) failed: $msg"}
+    }
+}
 read_verilog $env(EH_NETLIST)
-if {[catch {link_design $env(EH_TOP)} msg]} {fail 1 "link of '$env(EH_TOP)' failed: $msg"}
+if {[catch {link_design $top} msg]} {fail 1 "link of '$top' failed: $msg"}
 
-# OpenSTA links a cell it has no Liberty for as a black box, with a warning
-# only: every instance must have its Liberty cell, ours above all
+# every instance's cell in a Liberty file of every corner
+set cells [dict create]
+foreach lib [get_libs *] {
+    set f [file normalize [get_property $lib filename]]
+    dict for {c libs} $cornerlibs {
+        if {[lsearch -exact $libs $f] < 0} continue
+        foreach lc [get_lib_cells -quiet [get_name $lib]/*] {dict set cells $c [get_name $lc] 1}
+    }
+}
 set unlinked {}
-foreach c [get_cells *] {
-    if {[get_property $c liberty_cell] eq "NULL" || [get_property $c liberty_cell] eq ""} {
-        lappend unlinked "[get_full_name $c]([get_property $c ref_name])"
+foreach inst [get_cells *] {
+    set ref [get_property $inst ref_name]
+    set lc [get_property $inst liberty_cell]
+    if {$lc eq "NULL" || $lc eq ""} {
+        lappend unlinked "[get_full_name $inst]($ref, no Liberty at all)"
+        continue
+    }
+    foreach c $corners {
+        if {![dict exists $cells $c $ref]} {lappend unlinked "[get_full_name $inst]($ref, none at $c)"}
     }
 }
 if {[llength $unlinked]} {
-    fail 1 "[llength $unlinked] instances have no Liberty cell: [lrange $unlinked 0 19]"
+    fail 1 "[llength $unlinked] instance-corners have no Liberty cell: [lrange $unlinked 0 9]"
 }
+puts "linked: [llength [get_cells *]] instances, each with its Liberty cell at [join $corners {, }]"
 if {[catch {read_sdc $env(EH_SDC)} msg]} {fail 1 "SDC '$env(EH_SDC)' failed: $msg"}
 if {[catch {read_spef $env(EH_SPEF)} msg]} {fail 1 "SPEF '$env(EH_SPEF)' failed: $msg"}
 
@@ -74,30 +149,92 @@ if {[llength $bad]} {
     puts $ann
     fail 1 "SPEF '$env(EH_SPEF)' leaves [llength $bad] driven nets unannotated: [lrange $bad 0 19]"
 }
+puts "annotated: every driven net of [llength [get_nets *]] from $env(EH_SPEF)"
 
-report_checks -path_delay max -fields {input_pins slew cap} -digits 3
-set ends [find_timing_paths -path_delay max -group_path_count 1]
-if {[llength $ends] == 0} {fail 1 "no constrained path in '$env(EH_SDC)': nothing was timed"}
-set pe [lindex $ends 0]
-set slack [get_property $pe slack]
-set pts [get_property $pe points]
-set arr [get_property [lindex $pts end] arrival]
-# the cells on the path: each instance once
-set insts {}
-foreach pt $pts {
-    set pin [get_property $pt pin]
-    if {[get_property $pin is_port]} continue
-    set c [get_cells -of_objects $pin]
-    set n [get_full_name $c]
-    if {[lsearch -exact $insts $n] < 0} {lappend insts $n}
+# where OpenSTA cut combinational loops (the handshake's acknowledge loops):
+# paths are timed up to the cut
+puts "edges disabled (OpenSTA's loop cuts and any set_disable_timing):"
+report_disabled_edges
+
+# the limit report of one corner: {kind count worst-line} per kind
+proc limits {c} {
+    sta::redirect_string_begin
+    report_check_types -max_slew -max_capacitance -max_fanout -violators -corner $c
+    set txt [sta::redirect_string_end]
+    puts $txt
+    set r [dict create max_slew {0 ""} max_capacitance {0 ""} max_fanout {0 ""}]
+    set kind ""
+    foreach line [split $txt \n] {
+        if {[regexp {^max (slew|capacitance|fanout)\s*$} $line -> k]} {set kind max_$k; continue}
+        if {[string match *VIOLATED* $line]} {
+            if {$kind eq ""} {fail 1 "limit report of corner $c not understood: '$line'"}
+            lassign [dict get $r $kind] n worst
+            # rows: pin limit value slack, worst first
+            if {$worst eq ""} {
+                lassign $line pin limit value
+                set worst "$pin $value>$limit"
+            }
+            dict set r $kind [list [incr n] $worst]
+        }
+    }
+    return $r
 }
-set eh 0
-set cells {}
-foreach n $insts {
-    set ref [get_property [get_cells $n] ref_name]
-    lappend cells "$n:$ref"
-    if {[string match sky130_eh_sc_hd__* $ref]} {incr eh}
+
+# the cells on a path: each instance once, {name:ref ...} and how many are ours
+proc pathcells {pe} {
+    set insts {}
+    foreach pt [get_property $pe points] {
+        set pin [get_property $pt pin]
+        if {[get_property $pin is_port]} continue
+        set n [get_full_name [get_cells -of_objects $pin]]
+        if {[lsearch -exact $insts $n] < 0} {lappend insts $n}
+    }
+    set cells {}
+    set eh 0
+    foreach n $insts {
+        set ref [get_property [get_cells $n] ref_name]
+        lappend cells "$n:$ref"
+        if {[string match sky130_eh_sc_hd__* $ref]} {incr eh}
+    }
+    return [list $cells $eh]
 }
-puts "path cells: $cells"
-puts [format "STA %s worst_arrival=%.3f slack=%.3f eh_cells_on_path=%d" $corner $arr $slack $eh]
-exit [expr {$slack < 0 ? 3 : 0}]
+
+set code 0
+set details {}
+foreach c $corners {
+    puts "\n======== corner $c ========"
+    set lim [limits $c]
+    report_checks -path_delay max -corner $c -fields {input_pins slew cap} -digits 3
+    set ends [find_timing_paths -path_delay max -corner $c -group_path_count 1]
+    if {[llength $ends] == 0} {fail 1 "no constrained path at corner $c in '$env(EH_SDC)': nothing was timed"}
+    set pe [lindex $ends 0]
+    set slack [get_property $pe slack]
+    set arr [get_property [lindex [get_property $pe points] end] arrival]
+    lassign [pathcells $pe] cells eh
+    puts "path cells: $cells"
+    if {$eh == 0} {fail 1 "the worst path at corner $c holds none of our cells: $cells"}
+    set short [find_timing_paths -path_delay min -corner $c -group_path_count 1]
+    set shortest [expr {[llength $short] ? [format %.3f [get_property [lindex [get_property [lindex $short 0] points] end] arrival]] : "none"}]
+    if {[llength $short]} {
+        set sp [lindex $short 0]
+        puts "shortest path (information; hold is not a check here): [get_full_name [get_property $sp startpoint]] -> [get_full_name [get_property $sp endpoint]] $shortest ns"
+    }
+    puts [format "STA %s worst_arrival=%.3f slack=%.3f eh_cells_on_path=%d max_slew_viol=%d max_cap_viol=%d max_fanout_viol=%d shortest=%s" \
+        $c $arr $slack $eh [lindex [dict get $lim max_slew] 0] [lindex [dict get $lim max_capacitance] 0] \
+        [lindex [dict get $lim max_fanout] 0] $shortest]
+    set d [format "%s: %slimits " $c [expr {$c in $judge ? "" : "(not judged) "}]]
+    set nv 0
+    dict for {k v} $lim {
+        lassign $v n worst
+        if {$n} {
+            append d "$k $n (worst $worst) "
+            incr nv
+            if {$c in $judge} {set code 4}
+        }
+    }
+    if {!$nv} {append d "met "}
+    append d [format "worst path %.3f ns slack %.3f (reported)" $arr $slack]
+    lappend details $d
+}
+verdict [expr {$code == 0}] [join $details ", "]
+exit $code

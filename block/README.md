@@ -2,7 +2,7 @@
 
 A dual-rail (NCL) 4-bit ripple-carry adder with input and output registers,
 the four-phase acknowledge handshake and completion detection, written as a
-structural netlist of the library's cells (`ncl_add4.v`, 85 of ours, 7 kit
+structural netlist of the library's cells (`ncl_add4.v`, 80 of ours, 7 kit
 cells). It is the proof that the library routes in a real block.
 
 **Status:** the netlist simulates correctly (below). Place-and-route with
