@@ -372,6 +372,7 @@ pinaccess:
 
 # the routed blocks: place and route, sign-off, timing (issue 13)
 include block/block.mk
+include block/stress/stress.mk
 
 # ---- tests -----------------------------------------------------------------
 CELLRES   := $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(R)/$(c).$(k).res))
@@ -391,12 +392,12 @@ $(R)/functions.res: tests/functions.tcl tests/cases/ncl_gates.txt tcl/ncl.tcl $(
 PROOFRES  := $(foreach c,$(PROOFCELLS),$(foreach k,$(PROOFCHECKS),$(R)/$(c).$(k).res))
 PINRES    := $(PINACCESSKITRES) $(PINACCESSRES)
 LIBRES    := $(R)/functions.res $(R)/block-func.res $(R)/datasheets-same.res $(R)/lib-lef-same.res $(R)/lib-v-same.res $(R)/vlint.res $(R)/proof-tt.res $(R)/proof-ss.res
-checks: $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(CASERES) $(DAMAGERES)
+checks: $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(STRESSRES) $(CASERES) $(DAMAGERES)
 
 test:
 	@rm -rf $(R)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
-	 tclsh tests/summary.tcl $(R) $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(CASERES) $(DAMAGERES)
+	 tclsh tests/summary.tcl $(R) $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(STRESSRES) $(CASERES) $(DAMAGERES)
 
 report: 
 	@tclsh tools/report.tcl reports/cells.md $(R) $(foreach c,$(CELLS),cells/$(c)/$(c).tcl) > /dev/null
