@@ -395,7 +395,7 @@ LIBRES    := $(R)/functions.res $(R)/block-func.res $(R)/datasheets-same.res $(R
 checks: $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(STRESSRES) $(CASERES) $(DAMAGERES)
 
 test:
-	@rm -rf $(R)
+	@rm -rf $(R) $(B)/stage-times.txt
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks; \
 	 tclsh tests/summary.tcl $(R) $(CELLRES) $(PINRES) $(PROOFRES) $(NDRRES) $(LIBRES) $(LIBTESTRES) $(BLOCKRES) $(STRESSRES) $(CASERES) $(DAMAGERES)
 

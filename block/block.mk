@@ -70,18 +70,40 @@ $(R)/ncl_add4.block-sta-%.res: $(call FLOWRES,ncl_add4)/6_final.v $(call FLOWRES
 	    EH_NETLIST=$< EH_SDC=block/ncl_add4.sdc EH_SPEF=$(call FLOWRES,ncl_add4)/6_final.spef sta -no_init -exit block/signoff/sta.tcl
 BLOCKUNMET := $(R)/ncl_add4.block-sta-ss.res
 
+# the adder at transistor level: the sign-off GDS extracted flat with
+# parasitic C (block/signoff/lvs_extract.tcl EH_MODE=c), driven through the
+# four-phase handshake by an XSPICE environment at each corner
+# (block/spice/bench.tcl); its DATA-to-DATA cycle beside the STA estimate of
+# the same loop (block/signoff/loop.tcl, reported, not judged)
+$(B)/ncl_add4/ncl_add4.c.spice: $(B)/ncl_add4/ncl_add4.gds block/signoff/lvs_extract.tcl
+	@$(STAGE) "extract-c ncl_add4 (flat)" $(B)/ncl_add4/extract_c.log env EH_GDS=$< EH_TOP=ncl_add4 EH_OUT=$@ \
+	    EH_MODE=c EH_FLAT=1 $(MAGIC) block/signoff/lvs_extract.tcl
+	@grep -q '^EXTRACT ncl_add4 ' $(B)/ncl_add4/extract_c.log
+$(B)/ncl_add4/loop.txt: $(call FLOWRES,ncl_add4)/6_final.v $(call FLOWRES,ncl_add4)/6_final.spef block/signoff/loop.tcl \
+        block/spice/bench.tcl $(TIMINGSRC)
+	@$(STAGE) "loop estimate ncl_add4 (STA)" $(B)/ncl_add4/loop.log env EH_TOP=ncl_add4 EH_NETLIST=$< \
+	    EH_SPEF=$(call FLOWRES,ncl_add4)/6_final.spef sta -no_init -exit block/signoff/loop.tcl
+	@grep '^LOOP ' $(B)/ncl_add4/loop.log > $@
+$(R)/ncl_add4.block-spice-%.res: $(B)/ncl_add4/ncl_add4.c.spice $(B)/ncl_add4/loop.txt $(call FLOWRES,ncl_add4)/6_final.v \
+        block/spice/bench.tcl char/bench.tcl $(wildcard cells/*/*.cdl)
+	@$(STAGE) "block-spice-$* ncl_add4 (ngspice, handshake)" $(B)/ncl_add4/spice_$*.log env OMP_NUM_THREADS=1 \
+	    tclsh block/spice/bench.tcl corner=$* netlist=$< verilog=$(call FLOWRES,ncl_add4)/6_final.v \
+	    dir=$(B)/ncl_add4/spice_$* res=$@ estimate=$(B)/ncl_add4/loop.txt
+
 BLOCKRES := $(foreach b,$(BLOCKS),$(foreach k,$(BLOCKCHECKS),$(R)/$(b).$(k).res)) $(R)/ncl_add4.block-func-routed.res \
-            $(R)/ncl_add4.block-spec.res $(R)/ncl_add4.block-sta-tt.res
+            $(R)/ncl_add4.block-spec.res $(R)/ncl_add4.block-sta-tt.res $(R)/ncl_add4.block-spice-tt.res \
+            $(R)/ncl_add4.block-spice-ss.res
 # the damage cases (tests/damage/block_*.sh) edit copies of the routed adder
 $(patsubst tests/damage/%.sh,$(R)/damage.%.res,$(wildcard tests/damage/block_*.sh)): \
     $(B)/ncl_add4/ncl_add4.gds $(call FLOWRES,ncl_add4)/6_final.v $(call FLOWRES,ncl_add4)/6_final.spef \
-    tests/damage/block.inc tests/damage/timing.inc tests/damage/gds_edit.py block/spec_test.tcl block/signoff/sta.tcl $(TIMINGSRC)
+    tests/damage/block.inc tests/damage/timing.inc tests/damage/gds_edit.py block/spec_test.tcl block/signoff/sta.tcl $(TIMINGSRC) \
+    $(B)/ncl_add4/ncl_add4.c.spice block/spice/bench.tcl char/bench.tcl
 
 # a picture of the routed adder for block/README.md (the one renderer)
 $(B)/ncl_add4/ncl_add4.png: $(B)/ncl_add4/ncl_add4.gds verify/render.py
-	@klayout -b -r verify/render.py -rd gds=$< -rd cell=ncl_add4 -rd out=$@ -rd px=700 -rd metals=all
+	@klayout -b -r verify/render.py -rd gds=$< -rd cell=ncl_add4 -rd out=$@ -rd px=600 -rd metals=all
 
-.PHONY: block blockpicture
+.PHONY: block blockpicture blockreport
 # 'make block': place, route and sign off every block, with a summary
 block:
 	@$(MAKE) --no-print-directory -k -j$(NPROC) $(BLOCKRES) $(BLOCKUNMET); \
@@ -89,3 +111,6 @@ block:
 blockpicture: $(B)/ncl_add4/ncl_add4.png
 	@cp $< block/ncl_add4.png
 	@echo "block/ncl_add4.png updated"
+# reports/block.md: the blocks' figures from the last run (after make test)
+blockreport:
+	@tclsh tools/blockreport.tcl reports/block.md $(B) $(BLOCKS)

@@ -62,15 +62,9 @@ foreach k {sdc corners pdk} {
     if {![dict exists $opt $k]} {usage "missing $k= (pdk= defaults to env PDK_ROOT)"}
 }
 
+source [file join [file dirname $here] tcl verdict.tcl]
 proc verdict {ok detail} {
-    global resfile
-    set line "[expr {$ok ? "PASS" : "FAIL"}] block-spec ncl_add4 $detail"
-    file mkdir [file dirname $resfile]
-    set fh [open $resfile.tmp w]
-    puts $fh $line
-    close $fh
-    file rename -force $resfile.tmp $resfile
-    puts $line
+    verdict::write $::resfile $ok block-spec ncl_add4 $detail
     exit [expr {$ok ? 0 : 1}]
 }
 
@@ -372,11 +366,11 @@ if {[read_sdc $sdc]} {check_sdc $sdc}
 puts "block-spec: corner table $table"
 set nlibs [check_corners $table [dict get $opt root] [dict get $opt pdk]]
 if {[llength $problems]} {
-    set detail "[llength $problems] differences from the spec: [join [lrange $problems 0 2] {; }]"
+    set detail "[llength $problems] differences from the spec: [join [lrange $problems 0 2] {, }]"
     verdict 0 [string range $detail 0 600]
 }
 set c [dict get $spec clock]
 set l [dict get $spec limits]
 verdict 1 "SDC: [llength $records] commands, each a spec item (virtual [dict get $c name] [dict get $c period] ns,\
-io delay [dict get $spec io_delay], limits [join [dict values $l] /], derate [join [dict values [dict get $spec derate]] /]);\
+io delay [dict get $spec io_delay], limits [join [dict values $l] /], derate [join [dict values [dict get $spec derate]] /]),\
 corners [join [dict keys [dict get $spec corners]]]: $nlibs Liberty files of their corner"

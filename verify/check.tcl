@@ -25,15 +25,9 @@ proc magic {script args} {
     return $out
 }
 
+source [file join $root tcl verdict.tcl]
 proc verdict {resfile ok check subject detail} {
-    set word [expr {$ok ? "PASS" : "FAIL"}]
-    set line "$word $check $subject $detail"
-    file mkdir [file dirname $resfile]
-    set fh [open $resfile.tmp w]
-    puts $fh $line
-    close $fh
-    file rename -force $resfile.tmp $resfile
-    puts $line
+    verdict::write $resfile $ok $check $subject $detail
     # the verdict file stays (it is .PRECIOUS to make) and make -k goes on
     exit [expr {$ok ? 0 : 1}]
 }

@@ -40,15 +40,11 @@
 
 set top "?"
 set judge [expr {[info exists env(EH_JUDGE)] && $env(EH_JUDGE) ne "" ? $env(EH_JUDGE) : "all"}]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl verdict.tcl]
 proc verdict {ok detail} {
     global env top
     if {![info exists env(EH_RES)] || $env(EH_RES) eq ""} return
-    set line "[expr {$ok ? "PASS" : "FAIL"}] block-sta-[join $::judge -] $top $detail"
-    file mkdir [file dirname $env(EH_RES)]
-    set fh [open $env(EH_RES).tmp w]
-    puts $fh $line
-    close $fh
-    file rename -force $env(EH_RES).tmp $env(EH_RES)
+    verdict::write $env(EH_RES) $ok block-sta-[join $::judge -] $top $detail
 }
 proc fail {code msg} {
     puts "STA-ERROR $msg"

@@ -21,6 +21,8 @@ $(R)/stress-netlist.res: block/stress/gen.tcl block/stress/check_gen.tcl block/s
 BLOCKCFG_stress := block/stress/config.mk
 BLOCKNET_stress := $(STRESSV)
 $(eval $(call BLOCK_RULES,stress))
+# (listed after its rules: the report covers it; its checks are STRESSRES)
+BLOCKS          += stress
 $(call FLOWRES,stress)/6_final.gds: block/stress/stress.sdc
 
 STRESSRES  := $(R)/stress-netlist.res $(foreach k,$(BLOCKCHECKS),$(R)/stress.$(k).res)
