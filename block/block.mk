@@ -17,12 +17,13 @@ BLOCKSRC     := block/common.mk block/hooks.tcl block/hooks_pre_pdn.tcl
 # $(1) block. The flow runs in a fresh folder each time (a hand-made netlist
 # makes ORFS rerun from synthesis on every later target anyway) and without
 # the caller's make flags (its own steps are sequential; NUM_CORES threads).
+# The checks' outputs go to $(B)/$(1); each is rewritten when its inputs change.
 FLOWDIR = $(B)/flow/$(1)
 FLOWRES = $(B)/flow/$(1)/results/sky130hd/$(1)/base
 define BLOCK_RULES
 $(call FLOWRES,$(1))/6_final.gds: $(BLOCKCFG_$(1)) $(BLOCKNET_$(1)) $(wildcard $(BLOCKSRC) block/$(1).sdc) \
         $(B)/$(LIB).lef $(B)/$(LIB).gds lib/$(LIBNAME_tt).lib
-	@rm -rf $(call FLOWDIR,$(1)) $(B)/$(1)
+	@rm -rf $(call FLOWDIR,$(1))
 	@mkdir -p $(B)/$(1)
 	@$(STAGE) "flow $(1) (ORFS sky130hd, $(NPROC) threads)" $(B)/$(1)/flow.log env -u MAKEFLAGS -u MFLAGS \
 	    make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCKCFG_$(1)) EH_ROOT=$(CURDIR) \
@@ -64,6 +65,7 @@ $(R)/ncl_add4.block-func-routed.res: $(call FLOWRES,ncl_add4)/6_final.v block/tb
 # max_transition there: a row of UNMET.md) and 'make block' runs it.
 TIMINGSRC := block/ncl_add4.sdc block/corners.txt block/signoff/corners.tcl lib/$(LIBNAME_tt).lib lib/$(LIBNAME_ss).lib
 $(R)/ncl_add4.block-spec.res: block/spec_test.tcl $(TIMINGSRC)
+	@mkdir -p $(B)/ncl_add4
 	@tclsh block/spec_test.tcl $@ sdc=block/ncl_add4.sdc corners=block/corners.txt > $(B)/ncl_add4/spec.log
 $(R)/ncl_add4.block-sta-%.res: $(call FLOWRES,ncl_add4)/6_final.v $(call FLOWRES,ncl_add4)/6_final.spef block/signoff/sta.tcl $(TIMINGSRC)
 	@$(STAGE) "block-sta-$* ncl_add4" $(B)/ncl_add4/sta_$*.log env EH_JUDGE=$* EH_RES=$@ EH_TOP=ncl_add4 \
