@@ -85,8 +85,8 @@ foreach blk $blocks {
         foreach l $cells {append page "\n    $l"}
         append page "\n"
     }
-    foreach f [lsort [glob -nocomplain [file join $build $blk loop.log] [file join $build $blk spice_*.log]]] {
-        foreach l [regexp -all -inline -line {^(?:LOOP|CYCLE|SPICE) .*$} [slurp $f]] {append page "\n    $l"}
+    foreach f [lsort [glob -nocomplain [file join $build $blk loop.log]]] {
+        foreach l [regexp -all -inline -line {^LOOP .*$} [slurp $f]] {append page "\n    $l"}
         append page "\n"
     }
     # times: the flow's steps, then the run's stages of this block
@@ -98,10 +98,10 @@ foreach blk $blocks {
     set rows {}
     foreach l [split $times \n] {
         lassign [split $l \t] name secs word
-        if {[regexp "(^| )$blk( |\$)" $name] || [string match "*flow $blk *" $name]} {lappend rows "| $name | $secs | $word |"}
+        if {$blk in [split $name] || [string match "*($blk)*" $name]} {lappend rows "| $name | $secs | $word |"}
     }
     if {[llength $rows]} {
-        append page "\nStages of this run (s):\n\n| stage | s | |\n|---|---|---|\n[join $rows \n]\n"
+        append page "\nStages of this run (s):\n\n| stage | s | result |\n|---|---|---|\n[join $rows \n]\n"
     }
 }
 set fh [open $out.tmp w]; puts -nonewline $fh $page; close $fh

@@ -72,8 +72,8 @@ copy them over with `make views` (LEF, Verilog), `make libviews` (Liberty),
 | `char/` | the one ngspice bench harness (`bench.tcl`), the one-session proof (`proof.tcl`), Liberty (`liberty.tcl`), the kit comparison (`compare.tcl`, composites in `kitcomp.tcl`); method and convergence in `char/README.md` |
 | `tools/` | stage timer, `explore.tcl` (proposes routable row orders for a cell's devices), `report.tcl`, `datasheet.tcl` |
 | `docs/` | circuit styles and their measurements; `datasheets/`: one generated page per cell |
-| `reports/` | `cells.md`: one table of every cell (`make report` after `make test`); `kit_compare.md`: ours against the kit composites |
-| `block/` | the routed block `ncl_add4` (issue 6): structural netlist of every cell, its four-phase testbench, the ORFS config, sign-off scripts; status in `block/README.md` |
+| `reports/` | `cells.md`: one table of every cell (`make report` after `make test`); `kit_compare.md`: ours against the kit composites; `block.md`: the routed blocks' figures (`make blockreport`) |
+| `block/` | the routed blocks (issues 6, 13): `ncl_add4` (structural netlist of every cell, four-phase testbench, SDC and corner table, transistor-level bench in `spice/`), the stress block (`stress/`), the ORFS configs and hooks, the sign-off scripts (`signoff/`), the Make rules (`block.mk`); status in `block/README.md` |
 | `tests/` | bad-input cases (`cases/`), the generator's proof cells (`cases/static/`: static TH33, TH44, TH23w2, TH54w22), damage tests (`damage/`), the summary |
 | `lib/` | merged views (committed: LEF, Verilog, Liberty tt and ss) |
 | `build/` | everything generated (never committed) |
@@ -131,13 +131,29 @@ layouts take seconds (the router 0.2-7 s per library cell,
 `reports/cells.md`; the proof cells 1-40 s); most of the time
 is the Liberty of both corners and the proof.
 
-The block: `block-func` simulates `block/ncl_add4.v` (a dual-rail 4-bit
-adder using every cell) in iverilog with our models, all 512 (a, b, cin)
-through the four-phase handshake (`tb: PASS 512 vectors`).
+The blocks (issue 13, `block/README.md`): `block-func` simulates
+`block/ncl_add4.v` (a dual-rail 4-bit adder using every cell) in iverilog
+with our models, all 512 (a, b, cin) through the four-phase handshake. The
+adder and a dense stress block (4 of every cell among kit cells, 65 %
+utilisation, `block/stress/`) are placed and routed by OpenROAD-flow-scripts
+(sky130hd) and signed off from their GDS:
+- `block-route` (0 detailed-route violations), `block-count` (every source
+  instance, nothing swapped or added but taps and fill);
+- `block-drc-klayout` (the kit deck, feol/beol/offgrid), `block-drc-magic`
+  (`drc(full)`), `block-lvs` (Magic extraction against the powered routed
+  netlist, our CDLs and the kit's SPICE), on the GDS with its I/O pins drawn;
+- for the adder also `block-func-routed` (512 vectors on the routed
+  netlist), `block-spec` (its SDC and corner table against the issue's
+  values), `block-sta-tt` (OpenSTA, both corners with the routed SPEF: links,
+  annotation, limits at tt, the worst path) and `block-spice-tt/ss` (the
+  extracted layout through the handshake in ngspice, 8 vectors, the cycle
+  time beside the STA estimate of the same loop); for the stress block
+  `stress-netlist` (its generator deterministic, every input driven).
 
-`make pinaccess` runs the pin-access checks alone. `make block` (ORFS place
-and route of the adder) is not in `make test` yet: it is the next issue
-(UNMET.md); `block/README.md` has its status.
+`make block` runs the blocks' checks alone (and `block-sta-ss`, which fails:
+UNMET.md); `make stress` the stress block's; `make blockreport` writes
+`reports/block.md` from the last run. `make pinaccess` runs the pin-access
+checks alone.
 
 Each check is shown to fail on a damaged copy (`tests/damage/`), including
 the planted faults: A and B swapped on th23w2 (LVS and the proof fail) and

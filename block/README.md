@@ -1,14 +1,23 @@
-# ncl_add4 — the routed block (issue 6)
+# ncl_add4 — the routed block (issues 6, 13)
 
 A dual-rail (NCL) 4-bit ripple-carry adder with input and output registers,
 the four-phase acknowledge handshake and completion detection, written as a
 structural netlist of the library's cells (`ncl_add4.v`, 80 of ours, 7 kit
 cells). It is the proof that the library routes in a real block.
 
-**Status:** the netlist simulates correctly (below). Place-and-route with
-OpenROAD-flow-scripts ran through floorplan, placement and CTS and then
-stopped at the detailed router's pin access (session 4); generator v2 fixed
-the cells' pin access (below), and routing the block is issue 13.
+**Status (issue 13):** placed and routed by OpenROAD-flow-scripts to 0
+detailed-route violations, signed off from its GDS (the kit's KLayout deck
+and Magic's full DRC: 0 errors; LVS against the hand-written CDLs and the
+kit's SPICE: match), simulated after routing at gate level (512 vectors) and
+at transistor level (the extracted layout, tt and ss, 8 vectors), timed by
+OpenSTA at tt and ss with the routed SPEF; all of it in `make test`. Beside
+it a dense stress block (`stress/`) of every cell at 65 % utilisation is
+routed and signed off the same way. Not met yet (`UNMET.md`): at ss 48 pins
+exceed the 0.75 ns max_transition (our semi-static cells' own output edges),
+and the worst path is longer than the SDC's 10 ns period (tt 10.84 ns, ss
+15.69 ns). Figures of the run below: `reports/block.md`.
+
+![ncl_add4, routed](ncl_add4.png)
 
 ## Ports and handshake
 Every signal is a dual-rail pair `<x>1` / `<x>0` (both low = NULL).
@@ -55,44 +64,158 @@ and the kit's for the kit cells: `tb: PASS 512 vectors` (7.7 us simulated,
 0.3 s). Damage case `block_func_carry` (bit 2's carry gate reads the wrong
 rail): `FAIL`, caught.
 
-## Place and route (`make block`)
-`config.mk`: ORFS sky130hd, the netlist as it is (`SYNTH_NETLIST_FILES`),
-our cells through `ADDITIONAL_LEFS/LIBS/GDS` and in `DONT_USE_CELLS`, no port
-buffers, no timing-driven placement or repair, every instance `dont_touch`
-(`hooks.tcl`), 40 % utilisation. `ncl_add4.sdc` has a virtual clock only, so
-that STA times every path through our arcs.
+## Place and route (`make block`, in `make test`)
+`block.mk` runs the flow of every block (`config.mk` for the adder,
+`stress/config.mk` for the stress block, shared settings in `common.mk`)
+in a fresh folder, `build/flow/<block>`, with `NUM_CORES` the machine's
+cores: ORFS sky130hd, the netlist as it is (`SYNTH_NETLIST_FILES`), our
+cells through `ADDITIONAL_LEFS/LIBS/GDS` and in `DONT_USE_CELLS`, no port
+buffers, no timing-driven placement or repair, taps and fill by the flow,
+40 % utilisation. Every instance is `dont_touch` (`hooks.tcl`, before the
+floorplan's `repair_timing`), lifted around `pdngen` (`hooks_pre_pdn.tcl`)
+because the power grid's global connections skip dont_touch instances
+(ODB-0383: our cells' VPWR/VGND/VPB/VNB stayed open and LVS failed) and set
+again after it.
 
-Measured (2026-12-16, NUM_CORES=2): floorplan, placement and CTS in 45 s.
-After CTS, every cell's instance count equals the source's (85 of ours, 2
-inv_1, 2 nor2_1, 1 buf_2; plus 30 tap cells from the flow). Then `5_1_grt`
-stops at the detailed router's pin access: DRT-0073 on 24 instance pins of
-14 of our cell types.
+Checks (each writes a verdict; `tests/damage/block_*` shows each failing):
+- `block-route`: the flow ran to its end and the detailed router's last
+  count of violations is 0;
+- `block-count`: the routed netlist has every source instance, by cell and
+  name; only taps and fill are new (a swapped cell fails it);
+- `block-func-routed`: `tb_ncl_add4.v` on the routed netlist (`6_final.v`,
+  our models, the kit's for its cells, taps and fill): 512 vectors.
 
-## Pin access (fixed by generator v2, issue 12)
-Session 4 found the block stopped at the detailed router's pin access:
-every input was its gate pad's li1 in the pad band, and the cell's met1
-lanes, the n-to-p verticals and neighbouring mcons left no via landing.
-Generator v2 wires each net in li1 first and met1 only where li1 cannot,
-and keeps one via landing per pin with a met1-free box around it
-(`tcl/route.tcl`). `make test` now checks every cell's pins with OpenROAD's
-`pin_access` alone (N, FN, FS, S) and crowded (abutting itself and kit
-cells, both sides, plain and mirrored, both row flips): all 16 cells pass
-both, as do the kit cells inv_1, nand2_1, a21oi_1, dfxtp_1.
+| figure (ncl_add4) | value |
+|---|---|
+| die, core | 54.31 x 54.31 um (2950 um²), core 2522 um² |
+| cells and taps | 1132 um², 45 % of the core (40 % asked; the core snaps to whole rows and sites) |
+| instances | 80 of ours (16 cells), 7 kit (3 buf_2, 2 inv_1, 2 nor2_1), 30 taps, 230 fill |
+| routed wire length | 1719 um: met1 535, met2 870, met3 312 |
+| detailed route | 5 iterations (79, 45, 69, 8, 0 violations), antenna 0 |
 
-Routing the block, signing it off and putting it in `make test` is the next
-issue (13); its status is in `UNMET.md`.
+(`reports/block.md`, from the clean-clone run of 073dfff below; the same in
+every run here: the flow is deterministic.)
 
-## Sign-off scripts (`signoff/`)
-These are ready for the routed GDS, but so far exercised only by hand, on
-two kit-only blocks routed by ORFS (156 and ~20 cells):
-- `drc_klayout.sh`: the kit deck, feol/beol/offgrid;
-- `drc_magic.tcl`: full style, each error placed inside a cell (proved by
-  checking that cell alone) or over it;
-- `lvs.sh`: Magic extraction, netgen against the powered netlist with our
-  CDLs and the kit's SPICE;
-- `sta.tcl`: both corners, fails on unlinked cells or unannotated nets;
-- the PNG: not here; the block picture will come from `verify/render.py` (the one renderer, used for the datasheets), given the upper metals.
+The netlist was changed twice for the block's limits (STA below): the input
+register's acknowledge is split over two buf_2 (18 loads, max_fanout 10),
+and the output register's is buffered (the nor2_1 gave its 10 loads a
+1.07 ns edge at tt).
 
-On those blocks each one was shown to fail on a damaged input: swapped pins,
-a changed W, a met1 spacing error, a short, a missing Liberty, a cut SPEF.
-They join `make test` when the block routes.
+## Sign-off of the routed GDS
+The flow writes the block's I/O pins on the pin purpose (xx/16) only, so the
+part of a pin its wire does not cover is on no mask (the kit's deck reads
+drawing only; Magic reads both). `signoff/pins_drawn.py` draws them
+(xx/20): `build/<block>/<block>.gds` is the sign-off GDS, and every check
+below reads it.
+- `block-drc-klayout` (`signoff/drc_klayout.sh`): the kit's `sky130A_mr.drc`,
+  feol, beol and offgrid on: 0 errors, and no pin shape left undrawn;
+- `block-drc-magic` (`signoff/drc_magic.tcl`): Magic `drc(full)` of the
+  whole hierarchy: 0 errors. Each error would be placed inside a cell (the
+  same error on that cell alone) or over it; none is, in either block, so no
+  kit cell's own error needed excusing;
+- `block-lvs` (`signoff/lvs.sh`): Magic extraction of the GDS against the
+  powered routed netlist (`write_verilog -include_pwr_gnd`), each of our
+  cells' hand-written CDL and the kit's SPICE as reference: "Circuits match
+  uniquely", no property errors.
+
+## Timing (`ncl_add4.sdc`, `corners.txt`)
+The SDC is the spec of issue 13 and nothing else: a virtual clock `vclk` of
+10 ns with input and output delay 0 on every port, max_transition 0.75 ns,
+max_capacitance 0.2 pF, max_fanout 10, derates 0.95 early / 1.05 late on
+cell and net delays. `corners.txt` pairs each corner with our Liberty, the
+kit's and the flow's OpenRCX SPEF (tt: tt_025C_1v80, ss: ss_100C_1v60);
+`signoff/corners.tcl` is its one reader.
+- `block-spec` (`spec_test.tcl`): every SDC command is a spec item with the
+  spec's value, every spec item is there once; the table has the spec's
+  corners and files, and each Liberty file says inside that it is of its
+  corner (library name, nominal process/voltage/temperature, operating
+  conditions, units);
+- `block-sta-tt` (`signoff/sta.tcl`): OpenSTA reads both corners in one
+  session with the SPEF, links every instance at every corner, requires
+  every driven net annotated, prints the limit report and the worst path per
+  corner, and fails on a limit violated at the judged corner. The slack is
+  printed, not judged. `block-sta-ss`, the same at ss, fails (below) and is
+  run by `make block`, not by `make test` (`UNMET.md`).
+
+| corner | worst path | slack | limits |
+|---|---|---|---|
+| tt | 10.841 ns | -0.841 | met |
+| ss | 15.685 ns | -5.685 | max_transition: 48 pins on 16 nets, worst b1c0/Y (thand0_1) 0.98 ns |
+
+Both worst paths start at `rst` and run the NULL wave through the ripple
+carry: kiinnor, kiinbuf, rega1_1 (th22_1), b1p1 (th24comp_1), b1c0
+(thand0_1), b2g (th54w22_1), b2c1 (th23w2_1), b3c1 (th23_1), b3s0
+(th34w2_1), regs0_3 (th22_2): 8 of our cells, falling edges of 1.3-2.0 ns
+each at tt. At ss five of our semi-static cells have an output edge over
+0.75 ns into 0.5 fF already (thand0 0.82, th44 0.80, th54w22 0.77, th34w2
+0.77, th24comp 0.76 ns, ss Liberty): no buffering fixes that, faster cells
+will (issue 14).
+
+## Transistor level (`spice/bench.tcl`)
+The sign-off GDS extracted flat with parasitic C (`signoff/lvs_extract.tcl`
+with `EH_MODE=c`: 914 devices, 462 nets; its device list is checked against
+the routed netlist's cells) runs in ngspice (one thread, the project's
+corners from `char/bench.tcl`) inside an environment of XSPICE digital code
+models: the sender drives the next DATA vector when `ko` rises and NULL when
+it falls, the receiver lowers `ki` when all five output pairs are DATA and
+raises it when all are NULL, each 0.1 ns after the edge with 0.1 ns ramps
+(`::blockenv`). The 8 vectors give every bit all eight carry cases
+(generate, kill, propagate from a and from b, each with carry-in 0 and 1),
+both four-bit propagate chains among them; the bench checks that coverage,
+the sums, no rail pair at 11, every rail's number of rises, and ko and ki
+alternating 8 times each. `block-spice-tt` and `block-spice-ss`:
+
+| corner | sums | DATA-to-DATA cycle (ko fall to ko fall), min / mean / max | STA estimate of the loop |
+|---|---|---|---|
+| tt | 8 of 8 | 12.16 / 15.47 / 16.44 ns | 20.89 ns |
+| ss | 8 of 8 | 18.33 / 23.27 / 24.72 ns | 30.92 ns |
+
+The estimate (`signoff/loop.tcl`) is a max-plus event graph of the
+handshake (ko, inputs, input register, ki_in, output register, ki) whose
+arcs are OpenSTA's worst path delays between those events (SPEF annotated,
+the environment's delay from `::blockenv`); its critical circuit is the
+block's own acknowledge loop: ki_in rise, input register, adder and output
+register rise (5.2 ns), ki_in fall, the NULL wave (9.8 ns), ki_in rise. STA
+takes the worst data and path over every vector, so it stands above the
+simulated cycle; the environment is off the critical circuit (the same
+estimate up to a 4 ns response).
+
+## The stress block (`stress/`)
+A generated netlist (fixed seed) of 4 instances of every cell of ours among
+kit inv_1, nand2_1, nor2_1, a21oi_1, buf_1 and dfxtp_1, every input driven,
+placed at 65 % (72 % with the taps), routed to 0 violations, both DRC decks
+0, LVS match, instance count as generated. Its damage case covers th22_1's
+pin A with a met1 obstruction in the LEF: the flow stops at pin access
+(DRT-0073) on that pin. Details in `stress/README.md`.
+
+## Damage cases (`tests/damage/block_*`, `stress_*`)
+block_route_violations, block_count_swapped, block_func_routed_carry,
+block_drc_met1_spacing (KLayout), block_drc_magic_met1_spacing,
+block_drc_magic_in_cell (an error inside th12_1's own layout),
+block_drc_pins_not_drawn (the flow's own GDS), block_lvs_wire_cut,
+block_lvs_cdl_width (a property error), block_spec_corner_swap,
+block_spec_liberty_name_lies, block_spec_sdc_limit, block_spec_sdc_limit_near,
+block_spec_sdc_extra, block_sta_liberty_cell_cut, block_sta_corner_line_short,
+block_sta_spef_half, block_sta_spef_one_net, block_sta_slew_limit,
+block_sta_cap_limit, block_sta_fanout_limit, block_spice_swap,
+block_spice_device; stress_pin_covered, stress_netlist_undriven,
+stress_gen_clock_seed. Each must fail its check for its own reason.
+
+## Times on 2 cores
+Measured in `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
+073dfff (2026-12-17), where the block jobs share the two cores with the rest
+of `make test` (`build/stage-times.txt`, `reports/block.md`):
+
+| stage | ncl_add4 | stress |
+|---|---|---|
+| ORFS flow (make wall; its steps sum to) | 90.8 s (55 s: global place 12, global route 11, detailed route 25) | 86.6 s (54 s: detailed route 37) |
+| KLayout DRC / Magic DRC / LVS | 4.9 / 2.0 / 1.6 s | 4.7 / 2.2 / 1.6 s |
+| STA tt (both corners read) / loop estimate / spec | 1.0 / 2.0 / 0.1 s | - |
+| gate-level routed simulation | 0.5 s | - |
+| extraction (C, flat) / ngspice tt / ngspice ss | 1.1 / 90.2 / 86.2 s | - |
+| total | 281 s | 95 s |
+
+The adder's flow and sign-off take 4.7 minutes of job time on 2 cores,
+within the issue's 10. The 27 block damage cases add 198 s of job time (the
+transistor-level one 83 s, the stress block's pin-access one 78 s). `make
+test` as a whole: see the README at the root.
