@@ -122,9 +122,11 @@ against its held value mid-step, compared step by step with the same walk of
 the Verilog models in iverilog.
 
 **Time.** On 2 cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean
-clone of a84e387 (2026-12-17, 295 checks) took 1600 s (27 min) for
-`make test`: 295 passed, 0 failed, the machine otherwise idle (8b9a933,
-288 checks: 1395 s, with a helper's router searches on other cores). (A run of ab49aab took 1753 s and failed
+clone of 436c46f (2026-12-17, 337 checks, the routed blocks among them) took
+1782 s (30 min) for `make test`: 337 passed, 0 failed, the machine
+otherwise idle; the blocks' flows, sign-off, transistor-level runs and
+damage cases are about 500 s of its job time (`block/README.md`). Before
+the blocks, a84e387 (295 checks) took 1600 s. (A run of ab49aab took 1753 s and failed
 `kit-compare-same` once: Magic's extraction under address-space
 randomization moved a last digit; Magic now runs under `setarch -R`.) The
 layouts take seconds (the router 0.2-7 s per library cell,

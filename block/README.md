@@ -93,8 +93,8 @@ Checks (each writes a verdict; `tests/damage/block_*` shows each failing):
 | routed wire length | 1719 um: met1 535, met2 870, met3 312 |
 | detailed route | 5 iterations (79, 45, 69, 8, 0 violations), antenna 0 |
 
-(`reports/block.md`, from the clean-clone run of 073dfff below; the same in
-every run here: the flow is deterministic.)
+(`reports/block.md`, from the clean-clone run of 436c46f below; the same in
+every run here: the flow's databases hash alike from run to run.)
 
 The netlist was changed twice for the block's limits (STA below): the input
 register's acknowledge is split over two buf_2 (18 loads, max_fanout 10),
@@ -203,19 +203,22 @@ stress_gen_clock_seed. Each must fail its check for its own reason.
 
 ## Times on 2 cores
 Measured in `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
-073dfff (2026-12-17), where the block jobs share the two cores with the rest
-of `make test` (`build/stage-times.txt`, `reports/block.md`):
+436c46f (2026-12-17: 337 passed, 0 failed), where the block jobs share the
+two cores with the rest of `make test` (`build/stage-times.txt`,
+`reports/block.md`):
 
 | stage | ncl_add4 | stress |
 |---|---|---|
-| ORFS flow (make wall; its steps sum to) | 90.8 s (55 s: global place 12, global route 11, detailed route 25) | 86.6 s (54 s: detailed route 37) |
-| KLayout DRC / Magic DRC / LVS | 4.9 / 2.0 / 1.6 s | 4.7 / 2.2 / 1.6 s |
-| STA tt (both corners read) / loop estimate / spec | 1.0 / 2.0 / 0.1 s | - |
-| gate-level routed simulation | 0.5 s | - |
-| extraction (C, flat) / ngspice tt / ngspice ss | 1.1 / 90.2 / 86.2 s | - |
-| total | 281 s | 95 s |
+| ORFS flow (make wall; its steps sum to) | 80.0 s (47 s: global place 11, global route 9, detailed route 22) | 125.9 s (95 s: detailed route 39) |
+| KLayout DRC / Magic DRC / LVS | 4.6 / 1.9 / 1.5 s | 4.0 / 1.8 / 1.4 s |
+| STA tt (both corners read) / loop estimate / spec | 0.7 / 1.5 / 0.1 s | - |
+| gate-level routed simulation / netlist check | 0.5 s | 0.7 s |
+| extraction (C, flat) / ngspice tt / ngspice ss | 1.1 / 62.4 / 55.4 s | - |
+| total | 210 s | 134 s |
 
-The adder's flow and sign-off take 4.7 minutes of job time on 2 cores,
-within the issue's 10. The 27 block damage cases add 198 s of job time (the
-transistor-level one 83 s, the stress block's pin-access one 78 s). `make
-test` as a whole: see the README at the root.
+The adder's flow and sign-off take 3.5 minutes of job time on 2 cores,
+within the issue's 10 (the run before, of 073dfff: 281 s, the flow 91 s;
+the stress flow moved from 87 s to 126 s between the two runs with the same
+result, by what else ran beside it). The 27 block damage cases add 160 s of
+job time (the transistor-level one and the stress block's pin-access one
+most of it). `make test` as a whole took 1782 s (README at the root).
