@@ -106,10 +106,11 @@ $(B)/ncl_add4/ncl_add4.png: $(B)/ncl_add4/ncl_add4.gds verify/render.py
 	@klayout -b -r verify/render.py -rd gds=$< -rd cell=ncl_add4 -rd out=$@ -rd px=600 -rd metals=all
 
 .PHONY: block blockpicture blockreport
-# 'make block': place, route and sign off every block, with a summary
+# 'make block': place, route and sign off every block (the stress block's
+# checks, STRESSRES, come from block/stress/stress.mk), with a summary
 block:
-	@$(MAKE) --no-print-directory -k -j$(NPROC) $(BLOCKRES) $(BLOCKUNMET); \
-	 echo "not in make test (UNMET.md): $(notdir $(BLOCKUNMET))"; tclsh tests/summary.tcl $(R) $(BLOCKRES) $(BLOCKUNMET)
+	@$(MAKE) --no-print-directory -k -j$(NPROC) $(BLOCKRES) $(STRESSRES) $(BLOCKUNMET); \
+	 echo "not in make test (UNMET.md): $(notdir $(BLOCKUNMET))"; tclsh tests/summary.tcl $(R) $(BLOCKRES) $(STRESSRES) $(BLOCKUNMET)
 blockpicture: $(B)/ncl_add4/ncl_add4.png
 	@cp $< block/ncl_add4.png
 	@echo "block/ncl_add4.png updated"

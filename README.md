@@ -152,7 +152,7 @@ utilisation, `block/stress/`) are placed and routed by OpenROAD-flow-scripts
   time beside the STA estimate of the same loop); for the stress block
   `stress-netlist` (its generator deterministic, every input driven).
 
-`make block` runs the blocks' checks alone (and `block-sta-ss`, which fails:
+`make block` runs both blocks' checks alone (and `block-sta-ss`, which fails:
 UNMET.md); `make stress` the stress block's; `make blockreport` writes
 `reports/block.md` from the last run. `make pinaccess` runs the pin-access
 checks alone.
