@@ -70,7 +70,7 @@ $(B)/$(1)/$(1).rc.spice: $(B)/$(1)/$(1).gds verify/extract.tcl
 
 $(R)/$(1).drc-magic.res: $(B)/$(1)/$(1)_arr.gds verify/drc_magic.tcl verify/check.tcl
 	@$(STAGE) "drc-magic $(1)" $(B)/$(1)/drc_magic.log tclsh verify/check.tcl drc-magic $$@ cell=$(1) dir=$(B)/$(1)
-$(R)/$(1).drc-klayout.res: $(B)/$(1)/$(1)_arr.gds verify/check.tcl
+$(R)/$(1).drc-klayout.res: $(B)/$(1)/$(1)_arr.gds verify/check.tcl verify/drc_klayout.sh
 	@$(STAGE) "drc-klayout $(1)" $(B)/$(1)/drc_klayout.log tclsh verify/check.tcl drc-klayout $$@ cell=$(1) dir=$(B)/$(1)
 $(R)/$(1).lvs.res: $(B)/$(1)/$(1).lvs.spice $(2)/$(1)/$(1).cdl verify/check.tcl
 	@$(STAGE) "lvs $(1)" $(B)/$(1)/lvs.log tclsh verify/check.tcl lvs $$@ cell=$(1) layout=$(B)/$(1)/$(1).lvs.spice \
@@ -326,12 +326,12 @@ datasheets: $(DSDIR)/README.md $(foreach c,$(CELLS),$(DSDIR)/$(c).png) $(foreach
 	@cp $(DSDIR)/*.md $(DSDIR)/*.png docs/datasheets/
 	@echo "docs/datasheets/ updated"
 
-# ---- routed block (issue 6) ---------------------------------------------------
+# ---- routed blocks (issues 6, 13) ---------------------------------------------
 # block/ncl_add4.v: a dual-rail 4-bit adder of every cell (block/README.md).
-# block-func simulates it (in 'make test'); 'make block' places and routes it
-# with OpenROAD-flow-scripts. 'make pinaccess' asks OpenROAD's detailed
-# router for an access point on every pin of every cell: the block cannot
-# route until it passes (block/README.md, status).
+# block-func simulates it (in 'make test'); block/block.mk and
+# block/stress/stress.mk (included below) place, route, sign off and time it
+# and the stress block. 'make pinaccess' asks OpenROAD's detailed router for
+# an access point on every pin of every cell, alone and crowded.
 FLOW_HOME  ?= /opt/orfs/flow
 export FLOW_HOME
 $(R)/block-func.res: block/ncl_add4.v block/tb_ncl_add4.v $(B)/$(LIB).v verify/check.tcl

@@ -39,7 +39,7 @@ $(R)/$(1).block-route.res: $(call FLOWRES,$(1))/6_final.gds verify/check.tcl
 	    flowlog=$(B)/$(1)/flow.log > $(B)/$(1)/route.log
 $(R)/$(1).block-count.res: $(call FLOWRES,$(1))/6_final.v $(BLOCKNET_$(1)) verify/check.tcl
 	@tclsh verify/check.tcl block-count $$@ top=$(1) source=$(BLOCKNET_$(1)) final=$$< phys="$(BLOCKPHYS)" > $(B)/$(1)/count.log
-$(R)/$(1).block-drc-klayout.res: $(B)/$(1)/$(1).gds block/signoff/drc_klayout.sh verify/check.tcl
+$(R)/$(1).block-drc-klayout.res: $(B)/$(1)/$(1).gds verify/drc_klayout.sh verify/check.tcl
 	@$(STAGE) "block-drc-klayout $(1)" $(B)/$(1)/drc_klayout.log tclsh verify/check.tcl block-drc-klayout $$@ top=$(1) \
 	    gds=$$< dir=$(B)/$(1)/drc_klayout
 $(R)/$(1).block-drc-magic.res: $(B)/$(1)/$(1).gds $(call FLOWRES,$(1))/6_final.def block/signoff/drc_magic.tcl verify/check.tcl
@@ -63,7 +63,7 @@ $(R)/ncl_add4.block-func-routed.res: $(call FLOWRES,ncl_add4)/6_final.v block/tb
 # (block/signoff/sta.tcl); a corner's verdict judges its limits. tt is in
 # 'make test'; ss is not (our semi-static cells' output edges pass the 0.75 ns
 # max_transition there: a row of UNMET.md) and 'make block' runs it.
-TIMINGSRC := block/ncl_add4.sdc block/corners.txt block/signoff/corners.tcl lib/$(LIBNAME_tt).lib lib/$(LIBNAME_ss).lib
+TIMINGSRC := block/ncl_add4.sdc block/corners.txt block/signoff/corners.tcl block/signoff/sta_load.tcl lib/$(LIBNAME_tt).lib lib/$(LIBNAME_ss).lib
 $(R)/ncl_add4.block-spec.res: block/spec_test.tcl $(TIMINGSRC)
 	@mkdir -p $(B)/ncl_add4
 	@tclsh block/spec_test.tcl $@ sdc=block/ncl_add4.sdc corners=block/corners.txt > $(B)/ncl_add4/spec.log

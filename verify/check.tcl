@@ -67,23 +67,21 @@ switch $check {
         verdict $resfile [expr {[lindex $counts 0] == 0 && [lindex $counts 1] == 0}] $check $top [string trim $detail]
     }
     drc-klayout {
-        # the kit's KLayout deck, feol+beol+offgrid, on the two benches
+        # the kit's deck, feol+beol+offgrid, on the two benches
+        # (verify/drc_klayout.sh, one thread: make runs the cells in parallel)
         set top [opt cell]
-        # the deck resolves report paths against the layout's folder: give it absolute ones
-        set dir [file normalize [opt dir]]
+        set dir [opt dir]
         set detail {}
         set ok 1
         foreach b {taps arr} {
-            set rep $dir/${top}_$b.lyrdb
-            file delete -force $rep
-            catch {exec klayout -b -r $PDK/libs.tech/klayout/drc/sky130A_mr.drc \
-                -rd input=$dir/${top}_$b.gds -rd top_cell=${top}_$b -rd report=$rep \
-                -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 > $dir/${top}_$b.kldrc.log 2>@1}
-            if {![file exists $rep]} {verdict $resfile 0 $check $top "no report for ${top}_$b"}
-            set out [exec python3 $here/lyrdb_count.py $rep]
-            regexp {KLDRC (\d+)} $out -> n
-            if {$n} {set ok 0; puts $out}
+            set rc [catch {exec env DRC_THREADS=1 sh $here/drc_klayout.sh $dir/${top}_$b.gds ${top}_$b $dir/kldrc_$b 2>@1} out]
+            if {![regexp -line "^DRC-KLAYOUT ${top}_$b (\\d+)\$" $out -> n] || ![regexp -line "^PINONLY ${top}_$b (\\d+)\$" $out -> p]} {
+                puts $out
+                verdict $resfile 0 $check $top "no verdict on ${top}_$b from drc_klayout.sh (exit $rc)"
+            }
+            if {$rc || $n || $p} {set ok 0; puts $out}
             append detail "$b=$n "
+            if {$p} {append detail "($p pin shapes not drawn) "}
         }
         verdict $resfile $ok $check $top [string trim $detail]
     }
@@ -521,7 +519,7 @@ switch $check {
         # the kit's deck (feol, beol, offgrid) on the routed block's sign-off
         # GDS; every pin shape must be drawn (PINONLY 0)
         set top [opt top]
-        set rc [catch {exec sh $root/block/signoff/drc_klayout.sh [opt gds] $top [opt dir] 2>@1} out]
+        set rc [catch {exec sh $here/drc_klayout.sh [opt gds] $top [opt dir] 2>@1} out]
         puts $out
         if {![regexp -line "^DRC-KLAYOUT $top (\\d+)\$" $out -> n] || ![regexp -line "^PINONLY $top (\\d+)\$" $out -> p]} {
             verdict $resfile 0 $check $top "no verdict from drc_klayout.sh (exit $rc)"

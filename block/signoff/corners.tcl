@@ -1,6 +1,6 @@
 # corners.tcl -- the reader of the corner table (block/corners.txt), sourced
-# by every script that times the block: block/spec_test.tcl (tclsh),
-# block/signoff/sta.tcl and block/signoff/loop.tcl (OpenSTA).
+# by every script that times the block: block/spec_test.tcl (tclsh) and
+# block/signoff/sta_load.tcl, the loader of sta.tcl and loop.tcl (OpenSTA).
 #
 # The table: one corner a line, four words
 #   corner  our-Liberty  kit-Liberty  parasitics

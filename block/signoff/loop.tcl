@@ -84,12 +84,9 @@ set top $env(EH_TOP)
 set here [file dirname [file normalize [info script]]]
 set root [expr {[info exists env(EH_ROOT)] && $env(EH_ROOT) ne "" ? $env(EH_ROOT) \
     : [file dirname [file dirname $here]]}]
-set table [expr {[info exists env(EH_CORNERS)] && $env(EH_CORNERS) ne "" ? $env(EH_CORNERS) \
-    : [file join $root block corners.txt]}]
 set bench [expr {[info exists env(EH_BENCH)] && $env(EH_BENCH) ne "" ? $env(EH_BENCH) \
     : [file join $root block spice bench.tcl]}]
-source [file join $here corners.tcl]
-if {[catch {corners::read $table} rows]} {fail 2 $rows}
+source [file join $here sta_load.tcl]
 
 # ---- the environment: the bench's data line ------------------------------------
 if {![file readable $bench]} {fail 2 "bench '$bench' not found (its environment line is the model's)"}
@@ -118,38 +115,8 @@ set envdelay [expr {$benv(delay_ns) + $benv(ramp_ns) / 2.0}]
 puts "environment ($bench:$n): delay_ns $benv(delay_ns) ramp_ns $benv(ramp_ns) load_ff $benv(load_ff):\
  response to the driven rail's 50 % point [format %.3f $envdelay] ns"
 
-# ---- the design, every corner ---------------------------------------------------------
-set corners {}
-set cornerlibs [dict create]
-foreach row $rows {
-    set c [dict get $row corner]
-    lappend corners $c
-    dict set cornerlibs $c [lmap f [corners::libs $row $root $env(PDK_ROOT)] {file normalize $f}]
-}
-foreach f [concat {*}[dict values $cornerlibs] $env(EH_NETLIST) $env(EH_SPEF)] {
-    if {![file readable $f]} {fail 2 "input '$f' not found"}
-}
-define_corners {*}$corners
-dict for {c libs} $cornerlibs {
-    foreach f $libs {
-        if {[catch {read_liberty -corner $c $f} msg]} {fail 1 "Liberty '$f' (corner $c) failed: $msg"}
-    }
-}
-read_verilog $env(EH_NETLIST)
-if {[catch {link_design $top} msg]} {fail 1 "link of '$top' failed: $msg"}
-foreach inst [get_cells *] {
-    if {[get_property $inst liberty_cell] in {NULL {}}} {
-        fail 1 "[get_full_name $inst] ([get_property $inst ref_name]) has no Liberty cell"
-    }
-}
-if {[catch {read_spef $env(EH_SPEF)} msg]} {fail 1 "SPEF '$env(EH_SPEF)' failed: $msg"}
-sta::redirect_string_begin
-report_parasitic_annotation
-set ann [sta::redirect_string_end]
-if {![regexp {Found 0 unannotated drivers} $ann] || ![regexp {Found 0 partially unannotated} $ann]} {
-    puts $ann
-    fail 1 "SPEF '$env(EH_SPEF)' leaves nets unannotated"
-}
+# ---- the design, every corner (block/signoff/sta_load.tcl) --------------------------
+set corners [sta_load::design $top $env(EH_NETLIST) $env(EH_SPEF) ""]
 
 # ---- the handshake's pins --------------------------------------------------------------
 # the acknowledge gate of the input register, and its input from done_out

@@ -17,10 +17,9 @@
 # spec by block/spec_test.tcl); the flow's 6_final.sdc is its rewrite.
 #
 # Checked, in this order:
-#   - every instance has a Liberty cell at every corner (OpenSTA links a cell
-#     it has no Liberty for as a black box, with a warning only, and a cell
-#     missing from one corner's Liberty would be timed with another's);
-#   - every driven net is annotated from the SPEF;
+#   - the block loaded by block/signoff/sta_load.tcl (shared with loop.tcl):
+#     every instance with a Liberty cell at every corner, the SDC and SPEF
+#     read, every driven net annotated;
 #   - at every corner: the design rule limits (max slew, max capacitance,
 #     max fanout: the SDC's, or the Liberty pin's where it is tighter), each
 #     violation listed (a violation at a judged corner fails); the worst
@@ -55,97 +54,13 @@ foreach v {EH_TOP EH_NETLIST EH_SDC EH_SPEF} {
     if {![info exists env($v)] || $env($v) eq ""} {fail 2 "env $v is not set"}
 }
 set top $env(EH_TOP)
-set here [file dirname [file normalize [info script]]]
-set root [expr {[info exists env(EH_ROOT)] && $env(EH_ROOT) ne "" ? $env(EH_ROOT) \
-    : [file dirname [file dirname $here]]}]
-set table [expr {[info exists env(EH_CORNERS)] && $env(EH_CORNERS) ne "" ? $env(EH_CORNERS) \
-    : [file join $root block corners.txt]}]
-if {![info exists env(PDK_ROOT)]} {fail 2 "env PDK_ROOT is not set"}
-source [file join $here corners.tcl]
-if {[catch {corners::read $table} rows]} {fail 2 $rows}
-
-set corners {}
-set cornerlibs [dict create]
-foreach row $rows {
-    set c [dict get $row corner]
-    lappend corners $c
-    dict set cornerlibs $c [lmap f [corners::libs $row $root $env(PDK_ROOT)] {file normalize $f}]
-}
-foreach f [concat {*}[dict values $cornerlibs] $env(EH_NETLIST) $env(EH_SDC) $env(EH_SPEF)] {
-    if {![file readable $f]} {fail 2 "input '$f' not found"}
-}
+source [file join [file dirname [file normalize [info script]]] sta_load.tcl]
+set corners [sta_load::design $top $env(EH_NETLIST) $env(EH_SPEF) $env(EH_SDC)]
 if {$judge eq "all"} {set judge $corners}
 foreach c $judge {
-    if {$c ni $corners} {fail 2 "EH_JUDGE: no corner '$c' in $table"}
+    if {$c ni $corners} {fail 2 "EH_JUDGE: no corner '$c' in the corner table"}
 }
-puts "corners: $corners (from $table), judged: $judge"
-define_corners {*}$corners
-dict for {c libs} $cornerlibs {
-    foreach f $libs {
-        puts "corner $c: $f"
-        if {[catch {read_liberty -corner $c $f} msg]} {fail 1 "Liberty '$f' (corner $c) failed: $msg"}
-    }
-}
-read_verilog $env(EH_NETLIST)
-if {[catch {link_design $top} msg]} {fail 1 "link of '$top' failed: $msg"}
-
-# every instance's cell in a Liberty file of every corner
-set cells [dict create]
-foreach lib [get_libs *] {
-    set f [file normalize [get_property $lib filename]]
-    dict for {c libs} $cornerlibs {
-        if {[lsearch -exact $libs $f] < 0} continue
-        foreach lc [get_lib_cells -quiet [get_name $lib]/*] {dict set cells $c [get_name $lc] 1}
-    }
-}
-set unlinked {}
-foreach inst [get_cells *] {
-    set ref [get_property $inst ref_name]
-    set lc [get_property $inst liberty_cell]
-    if {$lc eq "NULL" || $lc eq ""} {
-        lappend unlinked "[get_full_name $inst]($ref, no Liberty at all)"
-        continue
-    }
-    foreach c $corners {
-        if {![dict exists $cells $c $ref]} {lappend unlinked "[get_full_name $inst]($ref, none at $c)"}
-    }
-}
-if {[llength $unlinked]} {
-    fail 1 "[llength $unlinked] instance-corners have no Liberty cell: [lrange $unlinked 0 9]"
-}
-puts "linked: [llength [get_cells *]] instances, each with its Liberty cell at [join $corners {, }]"
-if {[catch {read_sdc $env(EH_SDC)} msg]} {fail 1 "SDC '$env(EH_SDC)' failed: $msg"}
-if {[catch {read_spef $env(EH_SPEF)} msg]} {fail 1 "SPEF '$env(EH_SPEF)' failed: $msg"}
-
-# every driver on a net must carry parasitics; an output left unconnected
-# (e.g. the flow's clock-tree load cells) has no net and nothing to annotate
-sta::redirect_string_begin
-report_parasitic_annotation -report_unannotated
-set ann [sta::redirect_string_end]
-set bad {}
-set open {}
-foreach line [split $ann \n] {
-    set p [string trim $line]
-    if {$p eq "" || [string match Found* $p]} continue
-    set pins [get_pins -quiet $p]
-    # (get_nets of an unconnected pin gives "NULL", not an empty list; a port
-    # always has its net)
-    set nets {}
-    if {[llength $pins]} {
-        set nets [lsearch -all -inline -not -exact [get_nets -quiet -of_objects $pins] NULL]
-    }
-    if {[llength $pins] && [llength $nets] == 0} {
-        lappend open $p
-    } else {
-        lappend bad $p
-    }
-}
-if {[llength $open]} {puts "unconnected drivers (no net, nothing to annotate): $open"}
-if {[llength $bad]} {
-    puts $ann
-    fail 1 "SPEF '$env(EH_SPEF)' leaves [llength $bad] driven nets unannotated: [lrange $bad 0 19]"
-}
-puts "annotated: every driven net of [llength [get_nets *]] from $env(EH_SPEF)"
+puts "judged: $judge"
 
 # where OpenSTA cut combinational loops (the handshake's acknowledge loops):
 # paths are timed up to the cut

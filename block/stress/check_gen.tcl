@@ -15,17 +15,17 @@ foreach f [list $gen $ourlef $kitlef] {
 }
 file delete -force $res
 file mkdir $dir
-proc verdict {v} {
-    set fh [open $::res w]; puts $fh $v; close $fh
-    puts $v
-    exit [expr {![string match PASS* $v]}]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl verdict.tcl]
+proc verdict {ok detail} {
+    verdict::write $::res $ok stress-netlist stress $detail
+    exit [expr {!$ok}]
 }
 set runs {}
 foreach k {1 2} {
     set v [file join $dir run$k.v]
     file delete -force $v
     if {[catch {exec tclsh $gen $ourlef $kitlef $v 2>@1} msg]} {
-        verdict "FAIL stress-netlist stress generator run $k failed: [lindex [split $msg \n] end]"
+        verdict 0 "generator run $k failed: [lindex [split $msg \n] end]"
     }
     puts "run $k: $msg"
     set fh [open $v rb]; lappend runs [read $fh]; close $fh
@@ -36,16 +36,15 @@ if {$a ne $b} {
     for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
         if {[lindex $la $i] ne [lindex $lb $i]} break
     }
-    verdict "FAIL stress-netlist stress generator not deterministic: two runs differ from line [expr {$i + 1}]\
+    verdict 0 "generator not deterministic: two runs differ from line [expr {$i + 1}]\
  ('[string range [lindex $la $i] 0 60]' / '[string range [lindex $lb $i] 0 60]')"
 }
 set here [file dirname [file normalize [info script]]]
 catch {exec tclsh [file join $here check_netlist.tcl] $res.netlist [file join $dir run1.v] $ourlef $kitlef 2>@1} out
 puts $out
-if {![file exists $res.netlist]} {verdict "FAIL stress-netlist stress check_netlist.tcl gave no verdict: [lindex [split $out \n] end]"}
+if {![file exists $res.netlist]} {verdict 0 "check_netlist.tcl gave no verdict: [lindex [split $out \n] end]"}
 set fh [open $res.netlist]; set v [string trim [read $fh]]; close $fh
 file delete $res.netlist
-if {[string match PASS* $v]} {
-    verdict "PASS stress-netlist stress generator run twice byte-equal ([string length $a] bytes), [regsub {^PASS stress-netlist \S+ } $v {}]"
-}
-verdict $v
+if {![regexp {^(PASS|FAIL) stress-netlist \S+ (.*)$} $v -> word detail]} {verdict 0 "check_netlist.tcl's verdict not understood: $v"}
+if {$word eq "FAIL"} {verdict 0 $detail}
+verdict 1 "generator run twice byte-equal ([string length $a] bytes), $detail"

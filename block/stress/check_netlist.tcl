@@ -153,13 +153,12 @@ dict for {c n} $count {if {$c ni $ours} {incr nkit $n}}
 if {!$nkit} {fault "no kit cell instances"}
 
 set nours [expr {$ninst - $nkit}]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl verdict.tcl]
 if {[llength $faults]} {
-    set v "FAIL stress-netlist $top [llength $faults] faults: [lindex $faults 0]"
     foreach f [lrange $faults 0 19] {puts "  $f"}
+    verdict::write $res 0 stress-netlist $top "[llength $faults] faults: [lindex $faults 0]"
 } else {
-    set v "PASS stress-netlist $top $ninst instances ($nours of ours: [llength $ours] cells x $copies, $nkit kit),\
+    verdict::write $res 1 stress-netlist $top "$ninst instances ($nours of ours: [llength $ours] cells x $copies, $nkit kit),\
  [dict size $drivers] nets, every input driven, every output loaded or a port"
 }
-set fh [open $res w]; puts $fh $v; close $fh
-puts $v
 exit [expr {[llength $faults] ? 1 : 0}]

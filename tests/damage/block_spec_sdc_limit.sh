@@ -1,7 +1,6 @@
 # damage: the SDC's max_transition changed from 0.75 to 0.8 ns: the spec test must fail
 source $ROOT/tests/damage/block.inc
 source $ROOT/tests/damage/timing.inc
-sed 's/^set_max_transition  *0.75 /set_max_transition 0.8 /' $ROOT/block/$BLK.sdc > $D/ncl_add4.sdc
-changed $ROOT/block/$BLK.sdc $D/ncl_add4.sdc
+sdc_limit set_max_transition 0.8
 spec sdc=$D/ncl_add4.sdc corners=$ROOT/block/corners.txt
 because "ncl_add4.sdc:[0-9]+: set_max_transition '0.8 "

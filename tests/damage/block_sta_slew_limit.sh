@@ -2,7 +2,6 @@
 source $ROOT/tests/damage/block.inc
 source $ROOT/tests/damage/timing.inc
 need_block
-sed 's/^set_max_transition  *0.75 /set_max_transition 0.1 /' $ROOT/block/$BLK.sdc > $D/ncl_add4.sdc
-changed $ROOT/block/$BLK.sdc $D/ncl_add4.sdc
+sdc_limit set_max_transition 0.1
 run_sta EH_SDC=$D/ncl_add4.sdc
 because "max_slew [1-9][0-9]* \(worst [^ ]+ [0-9.]+>0.10\)"

@@ -1,7 +1,9 @@
 #!/bin/sh
-# drc_klayout.sh <gds> <top> <outdir> -- the kit's KLayout DRC deck on a routed
-# block, with FEOL, BEOL and off-grid checks on (they default to off, and
-# without them almost nothing is checked). Prints the violated rules and
+# drc_klayout.sh <gds> <top> <outdir> -- the kit's KLayout DRC deck, the one
+# way this project runs it: on a cell's benches (verify/check.tcl drc-klayout)
+# and on a routed block (block-drc-klayout). FEOL, BEOL and off-grid checks
+# on (they default to off, and without them almost nothing is checked).
+# DRC_THREADS sets the deck's threads (default: every core). Prints the violated rules and
 #   DRC-KLAYOUT <top> <n>       n = all items of the report
 #   PINONLY <top> <n>           pin-purpose (xx/16) shapes not backed by drawing
 # Exit 0 only when n = 0; 1 on violations, 2 on a usage/input/tool error.
@@ -15,7 +17,7 @@ if [ $# -ne 3 ]; then
     echo "usage: $0 <gds> <top> <outdir>" >&2; exit 2
 fi
 here=$(cd "$(dirname "$0")" && pwd)
-root=$(cd "$here/../.." && pwd)
+root=$(cd "$here/.." && pwd)
 gds=$1; top=$2; out=$3
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc

@@ -107,7 +107,7 @@ part of a pin its wire does not cover is on no mask (the kit's deck reads
 drawing only; Magic reads both). `signoff/pins_drawn.py` draws them
 (xx/20): `build/<block>/<block>.gds` is the sign-off GDS, and every check
 below reads it.
-- `block-drc-klayout` (`signoff/drc_klayout.sh`): the kit's `sky130A_mr.drc`,
+- `block-drc-klayout` (`verify/drc_klayout.sh`, as for the cells): the kit's `sky130A_mr.drc`,
   feol, beol and offgrid on: 0 errors, and no pin shape left undrawn;
 - `block-drc-magic` (`signoff/drc_magic.tcl`): Magic `drc(full)` of the
   whole hierarchy: 0 errors. Each error would be placed inside a cell (the
